@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan of risquad was read against the specification before design work,
+and each fault below was worked through by hand at its failing case. The plan
+carries every fix. The last column names the bench, test or run that covers
+the finding, and says where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - An ideal Q = 1 bandpass is -19.96 dB at 10·f0 (-18.0 dB at Q = 0.8),
+       so a skirt limit of -20 dB there fails a correct circuit.
+     - high
+     - The bandpass case of func asks for -15 dB at 10·f0 and -20 dB at
+       10 kHz.
+     - func at every corner; ``tests/run.tcl`` judges ideal biquads at
+       Q = 0.8, 1 and 1.25 from ``tests/cases``.
+   * - 2
+     - The ideal all-pass phase at f0 is -180°, so 2° of lag wraps to +178°
+       and fails a test of -180 ± 20°.
+     - medium
+     - func judges the unwrapped change cph(f0) - cph(10 kHz).
+     - func; ``tests/run.tcl`` passes phases of -179° and -181° and fails
+       -150°.
+   * - 3
+     - At ss, -40 °C a pfet_01v8 mirror diode leaves the common-gate inputs
+       cut off, an lvt pair at Z = 0.85 V leaves its tail 0.12 V, and at
+       ff, 125 °C a cascoded sink under N and X does not fit.
+     - high
+     - Every diode-connected pfet on a signal path is pfet_01v8_lvt, P and N
+       are budgeted at 0.56 to 0.6 V (slow) and 0.3 V (fast, hot), Z sits
+       near 1.0 V, the sinks under P, N and X are simple long devices.
+     - func at slow and fast; the block benches at the crossings (slow and
+       cold, fast and hot at 1.62 V), recorded in the design notes.
+   * - 4
+     - With K = 4 and R_b = 3R, body effect and moderate inversion give
+       gm·R of about 0.86: f0 about 1.85 MHz and Q about 0.93.
+     - high
+     - R_b is centred in simulation of bias_cgm with cdta_gm.
+     - bp_f0_typ and bp_q.
+   * - 5
+     - R·C moves by ×0.747 and ×1.33 between the extreme corners, so an
+       untrimmed f0 moves by ×1.34 and ×0.75 and no typical f0 meets both
+       ±20% rows.
+     - high
+     - None in this phase: bp_f0_highest, bp_f0_lowest, f0_high_ratio and
+       f0_low_ratio stand in ``signoff/pending`` with this arithmetic and
+       the figures of each recorded attempt. The later on-chip trim is the
+       fix.
+     - The rows themselves, run at every corner and temperature.
+   * - 6
+     - The input loop at iin, loaded by the source's 2 pF, had no
+       stability row, and an inductive input lifts highpass and all-pass by
+       about 1 dB at 20 MHz.
+     - high
+     - Row stab_in with the source attached. The input must pass its
+       current within ±0.5 dB to 20 MHz with |Zin| at most 1 kΩ.
+     - stab (pm_in_deg); zin prints the iin transfer and |Zin| to 20 MHz;
+       func highpass and all-pass.
+   * - 7
+     - A dead bias gives the same leakage after both ramps, so a ratio of
+       1.00 passes, and a start-up that acts only on a rising supply stays
+       dead after EN is toggled.
+     - high
+     - Three cases (1 µs ramp, 1 ms ramp, EN edge after 10 µs low), the
+       worst ratio is the figure, and the bench fails when the 1 µs current
+       is under half its design value.
+     - startup at every corner. The planted fault that removes the start-up
+       device is not built yet and is listed in ``signoff/pending``.
+   * - 8
+     - 3% coefficient error and a 1.5% notch offset give 27.4 dB, and with
+       r_x, r_z at 100·R and unmatched path poles about 24 dB.
+     - medium
+     - Residual budget of 3.2%, r_z and r_x of at least 300·R, equal mirror
+       stage counts on the p, x and zn paths.
+     - bs_notch, bs_notch_mismatch (30 samples), bs_notch_typ_stretch.
+   * - 9
+     - At Q = 1 the all-pass transconductor output peaks at 2.31·α·Iin at
+       0.71·f0, 17.3 µA at a 15 µA input, on a tail of about 39 µA at slow.
+     - low
+     - Every class-A current is sized on the peaks at slow.
+     - A recorded all-pass transient at slow is not built yet and is
+       listed in ``signoff/pending``.
+   * - 10
+     - A whole-circuit 1 ms start-up ramp at 1 ns steps takes about 30 min a
+       corner.
+     - medium
+     - startup runs bias_cgm with its loads at a maximum step that follows
+       the ramp.
+     - CI wall time, printed for each configuration by ``.ci/run``.
+   * - 11
+     - No bench looks at OUTN, so an OUTN with the sign of OUTP, or a dead
+       one, passes every row, and swapped output pins pass too.
+     - high
+     - Every active func case also holds OUTN/OUTP to -1 within 1 dB and
+       10° and the phase of OUTP to within 20° of zero at a passband
+       frequency, and holds OUTN to the mute limits.
+     - func; ``tests/run.tcl`` fails a same-sign OUTN, a dead OUTN and
+       swapped pins.
+   * - 12
+     - In all-pass the n terminal carries in = 2·α·Iin·(s/τ)/D, 15 µA at f0
+       for a 15 µA input, not the 11 µA of the plan's list, and iz peaks at
+       1.15·α·Iin in lowpass and highpass.
+     - medium
+     - The n branch of cdta_diff is biased for 15 µA at slow, where the
+       constant-gm current falls to 0.65 of typical.
+     - cdta_diff block transient at slow. The all-pass transient at f0 with
+       a distortion limit in func is not built yet and is listed in
+       ``signoff/pending``.

@@ -1,0 +1,275 @@
+#!/usr/bin/env tclsh
+# Measurement tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools measure.tcl]
+set cases [file join $root tests cases]
+set scratch [file join $root build tests]
+file mkdir $scratch
+set pi [expr {acos(-1)}]
+set passed 0
+set failed 0
+set misses {}
+
+# Run one check; body returns true to pass
+proc check {name body} {
+    global passed failed
+    if {[catch {uplevel 1 $body} result]} {
+        puts "FAIL $name: $result"
+        incr failed
+    } elseif {$result} {
+        puts "pass $name"
+        incr passed
+    } else {
+        puts "FAIL $name"
+        incr failed
+    }
+}
+
+# Expect an error whose text matches a pattern
+proc refuses {pattern body} {
+    if {[catch {uplevel 1 $body} message]} {
+        return [string match $pattern $message]
+    }
+    return 0
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+proc ideal {function q} {
+    global cases
+    return [measure::read_case [file join $cases ideal_${function}_q$q.txt]]
+}
+
+# Scale OUTP and OUTN of a case
+proc scaled {data factor_p factor_n} {
+    dict set data mag_p [lmap value [dict get $data mag_p] {expr {$value * $factor_p}}]
+    dict set data mag_n [lmap value [dict get $data mag_n] {expr {$value * $factor_n}}]
+    return $data
+}
+
+proc shifted {data side degrees} {
+    global pi
+    dict set data ph_$side [lmap value [dict get $data ph_$side] {expr {$value + $degrees * $pi / 180.0}}]
+    return $data
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+puts "shapes of ideal responses"
+foreach q {0.8 1 1.25} {
+    set f0 [dict get [measure::bandpass [dict get [ideal bandpass $q] freq] [dict get [ideal bandpass $q] mag_p]] f0]
+    foreach function {lowpass bandpass highpass bandstop allpass} {
+        check "ideal $function at Q $q passes" {
+            expr {[measure::shape_misses $function [ideal $function $q] $f0] eq {}}
+        }
+    }
+}
+
+puts "shapes that must miss"
+set f0 2e6
+check "lowpass at half gain misses" {
+    expr {[measure::shape_misses lowpass [scaled [ideal lowpass 1] 0.5 0.5] $f0] ne {}}
+}
+check "bandpass at twice the gain misses" {
+    expr {[measure::shape_misses bandpass [scaled [ideal bandpass 1] 2.0 2.0] $f0] ne {}}
+}
+check "OUTN with the sign of OUTP misses" {
+    expr {[measure::shape_misses highpass [shifted [ideal highpass 1] n 180] $f0] ne {}}
+}
+check "dead OUTN misses" {
+    expr {[measure::shape_misses bandstop [scaled [ideal bandstop 1] 1.0 1e-3] $f0] ne {}}
+}
+check "swapped output pins miss" {
+    expr {[measure::shape_misses lowpass [shifted [shifted [ideal lowpass 1] p 180] n 180] $f0] ne {}}
+}
+check "lowpass judged with a wrong f0 misses" {
+    expr {[measure::shape_misses lowpass [ideal lowpass 1] 200e3] ne {}}
+}
+check "bandstop with a shallow notch misses" {
+    set data [ideal bandpass 1]
+    set stop [ideal bandstop 1]
+    dict set stop mag_p [lmap b [dict get $data mag_p] s [dict get $stop mag_p] {expr {hypot($s, 0.2 * $b)}}]
+    expr {[measure::shape_misses bandstop $stop $f0] ne {}}
+}
+check "highpass shape given to lowpass misses" {
+    expr {[measure::shape_misses lowpass [ideal highpass 1] $f0] ne {}}
+}
+check "mute with a -30 dB leak misses" {
+    expr {[measure::shape_misses mute [scaled [ideal bandpass 1] 0.0316 0.0316] $f0] ne {}}
+}
+check "mute at -60 dB passes" {
+    expr {[measure::shape_misses mute [scaled [ideal bandpass 1] 0.001 0.001] $f0] eq {}}
+}
+
+puts "all-pass phase near the wrap"
+foreach lag {-179 -181} {
+    check "all-pass with $lag deg at f0 passes" {
+        set data [ideal allpass 1]
+        set freqs [dict get $data freq]
+        set extra [expr {$lag + 180.0}]
+        set phases {}
+        foreach f $freqs phase [dict get $data ph_p] {
+            lappend phases [expr {$phase + $extra * $pi / 180.0 * min($f / $f0, 1.0)}]
+        }
+        dict set data ph_p $phases
+        dict set data ph_n [lmap phase $phases {expr {$phase + $pi}}]
+        expr {[measure::shape_misses allpass $data $f0] eq {}}
+    }
+}
+check "all-pass with -150 deg at f0 misses" {
+    set data [ideal allpass 1]
+    set phases {}
+    foreach f [dict get $data freq] phase [dict get $data ph_p] {
+        lappend phases [expr {$phase + 30.0 * $pi / 180.0 * min($f / $f0, 1.0)}]
+    }
+    dict set data ph_p $phases
+    expr {[measure::shape_misses allpass $data $f0] ne {}}
+}
+
+puts "bandpass centre and Q"
+foreach q {0.8 1 1.25} {
+    check "ideal bandpass Q $q" {
+        set data [ideal bandpass $q]
+        set result [measure::bandpass [dict get $data freq] [dict get $data mag_p]]
+        expr {[near [dict get $result f0] 2e6 2e3] && [near [dict get $result q] $q [expr {0.005 * $q}]]}
+    }
+}
+check "bandpass peak with the sweep reversed is refused" {
+    set data [ideal bandpass 1]
+    refuses {*does not increase*} { measure::bandpass [lreverse [dict get $data freq]] [lreverse [dict get $data mag_p]] }
+}
+check "notch depth of a 1% residual is 40 dB" {
+    set freqs {10e3}
+    set magnitudes {1.0}
+    for {set i 0} {$i <= 3000} {incr i} {
+        set f [expr {1e6 + $i * 1e3}]
+        set x [expr {$f / 2e6}]
+        set nr [expr {1.0 - $x * $x}]
+        set ni [expr {0.01 * $x}]
+        set dr [expr {1.0 - $x * $x}]
+        set di $x
+        lappend freqs $f
+        lappend magnitudes [expr {hypot($nr, $ni) / hypot($dr, $di)}]
+    }
+    near [measure::notch_depth $freqs $magnitudes 10e3 2e6] 40.0 0.05
+}
+
+puts "distortion"
+proc record {parts} {
+    global pi
+    set times {}
+    set values {}
+    for {set i 0} {$i < 2000} {incr i} {
+        set t [expr {$i * 5e-9}]
+        set v 0.3
+        foreach {k amplitude} $parts { set v [expr {$v + $amplitude * sin(2 * $pi * $k * 1e6 * $t + 0.1 * $k)}] }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+check "THD of 1% third harmonic" {
+    lassign [record {1 1.0 3 0.01}] times values
+    near [measure::thd $times $values 1e6] 1.0 0.01
+}
+check "THD of 0.5% second and 0.2% ninth" {
+    lassign [record {1 2.0 2 0.01 9 0.004}] times values
+    near [measure::thd $times $values 1e6] [expr {100 * hypot(0.005, 0.002)}] 0.01
+}
+check "THD of a clean sine is zero" {
+    lassign [record {1 1.0}] times values
+    expr {[measure::thd $times $values 1e6] < 1e-6}
+}
+check "THD of a record shorter than a period is refused" {
+    lassign [record {1 1.0}] times values
+    refuses {*less than one period*} { measure::thd [lrange $times 0 100] [lrange $values 0 100] 1e6 }
+}
+
+puts "loop gain"
+proc two_pole {gain pole1 pole2 freqs} {
+    set loop {}
+    foreach f $freqs {
+        set denominator [measure::cmul [list 1.0 [expr {$f / $pole1}]] [list 1.0 [expr {$f / $pole2}]]]
+        lappend loop [measure::cdiv [list $gain 0.0] $denominator]
+    }
+    return $loop
+}
+set sweep {}
+for {set i 0} {$i <= 600} {incr i} { lappend sweep [expr {1e3 * pow(10, $i / 100.0)}] }
+check "two-pole loop phase margin" {
+    # gain 1000, poles 10 kHz and 10 MHz: unity near 7.86 MHz, margin about 51.9 deg
+    lassign [measure::phase_margin $sweep [two_pole 1000.0 1e4 1e7 $sweep]] margin crossing
+    set w [expr {$crossing}]
+    set expected [expr {180.0 - atan($w / 1e4) * 180 / $pi - atan($w / 1e7) * 180 / $pi}]
+    set magnitude [expr {1000.0 / hypot(1, $w / 1e4) / hypot(1, $w / 1e7)}]
+    expr {[near $margin $expected 0.2] && [near $magnitude 1.0 0.01] && $margin > 51 && $margin < 53}
+}
+check "a wider pole split gives more margin" {
+    set small [lindex [measure::phase_margin $sweep [two_pole 1000.0 1e4 1e7 $sweep]] 0]
+    set large [lindex [measure::phase_margin $sweep [two_pole 1000.0 1e4 1e8 $sweep]] 0]
+    expr {$large > $small + 20}
+}
+check "positive feedback is refused" {
+    refuses {*not negative*} { measure::phase_margin $sweep [lmap value [two_pole 1000.0 1e4 1e7 $sweep] {measure::cmul $value {-1 0}}] }
+}
+check "double injection recovers A/(1+k)" {
+    # Tv = A + k, Ti = (1 + A)/k for a driver gain A and loading k
+    set a {50.0 -20.0}
+    set k {0.3 0.1}
+    set tv [measure::cadd $a $k]
+    set ti [measure::cdiv [measure::cadd {1 0} $a] $k]
+    lassign [measure::middlebrook $tv $ti] re im
+    lassign [measure::cdiv $a [measure::cadd {1 0} $k]] er ei
+    expr {[near $re $er 1e-9] && [near $im $ei 1e-9]}
+}
+
+puts "worst values, both orders"
+check "worst ratio high first" { near [measure::worst_ratio {1.015 0.99}] 1.015 1e-12 }
+check "worst ratio low first" { near [measure::worst_ratio {0.99 1.015}] 1.015 1e-12 }
+check "worst ratio below one" { near [measure::worst_ratio {1.001 0.97 1.02}] 0.97 1e-12 }
+check "largest in range, rising" { near [measure::largest {1 2 3 4} {5 7 9 11} 2 3] 9 1e-12 }
+check "largest in range, falling" { near [measure::largest {1 2 3 4} {11 9 7 5} 2 3] 9 1e-12 }
+check "no point in range is refused" { refuses {*no point*} { measure::largest {1 2} {3 4} 5 6 } }
+
+puts "noise integral"
+check "white density over a band" {
+    set freqs {}
+    set densities {}
+    for {set i 0} {$i <= 400} {incr i} {
+        lappend freqs [expr {1e3 * pow(10, $i / 80.0)}]
+        lappend densities 1e-12
+    }
+    near [measure::rms_integral $freqs $densities 10e3 20e6] [expr {1e-12 * sqrt(20e6 - 10e3)}] 1e-12
+}
+
+puts "bad inputs"
+check "missing file is refused" { refuses {*no data file*} { measure::read_table [file join $scratch none.txt] } }
+check "garbled number is refused" {
+    set path [write_file [file join $scratch garbled.txt] " frequency mag_p\n 1e3 1.0\n 2e3 abc\n 3e3 1.0\n"]
+    refuses {*not a number*} { measure::read_table $path }
+}
+check "nan is refused" {
+    set path [write_file [file join $scratch nan.txt] " frequency mag_p\n 1e3 1.0\n 2e3 nan\n 3e3 1.0\n"]
+    refuses {*not a number*} { measure::read_table $path }
+}
+check "short row is refused" {
+    set path [write_file [file join $scratch short.txt] " frequency mag_p ph_p\n 1e3 1.0 0\n 2e3 1.0\n 3e3 1.0 0\n"]
+    refuses {*a row of*} { measure::read_table $path }
+}
+check "missing column is refused" {
+    set path [write_file [file join $scratch column.txt] " frequency mag_p\n 1e3 1.0\n 2e3 1.0\n 3e3 1.0\n"]
+    refuses {*no column*} { measure::read_case $path }
+}
+check "frequency outside the sweep is refused" { refuses {*outside the sweep*} { measure::at {1 2 3} {1 1 1} 5 } }
+check "unknown shape is refused" { refuses {*no shape*} { measure::shape_misses notch [ideal bandstop 1] 2e6 } }
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
