@@ -30,14 +30,16 @@ build/risquad_ctrl.spice: rtl/risquad_ctrl.sv synth/synth.tcl tools/json2spice.t
 schematics:
 	for block in $(BLOCKS); do tclsh tools/cir2sch.tcl blocks/$$block.cir xschem/$$block.sch || exit 1; done
 
-# Check that the committed schematics are what the generator writes
-check-schematics:
+# Check that the committed schematics are what the generator writes, and
+# that xschem netlists them back to the block netlists
+check-schematics: netlists
 	@mkdir -p build/schematics
 	@for block in $(BLOCKS); do \
 	    tclsh tools/cir2sch.tcl blocks/$$block.cir build/schematics/$$block.sch > /dev/null || exit 1; \
 	    cmp -s build/schematics/$$block.sch xschem/$$block.sch \
 	        && echo "schematic $$block: current" \
 	        || { echo "schematic $$block: stale, run make schematics"; exit 1; }; \
+	    tclsh tools/compare_netlists.tcl blocks/$$block.cir build/xschem/$$block.spice || exit 1; \
 	done
 
 # Whole filter at typical, every select code

@@ -18,11 +18,11 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 set folder $::env(SIGNOFF_DIR)
 
-# loop name, subcircuit, gate net, path of its instance from the bench
+# loop name, subcircuit, gate net, input net, path of its instance from the bench
 set loops {
-    p  cdta_diff gp  xdut.xcdta.xdiff
-    n  cdta_diff gn  xdut.xcdta.xdiff
-    in in_mux    gin xdut.xmux
+    p  cdta_diff gp  p   xdut.xcdta.xdiff
+    n  cdta_diff gn  n   xdut.xcdta.xdiff
+    in in_mux    gin iin xdut.xmux
 }
 
 proc read_text {path} {
@@ -38,8 +38,8 @@ proc write_text {path text} {
     close $handle
 }
 
-# Copy the netlist with one gate moved onto a break
-proc broken_netlist {text subckt net} {
+# Copy the netlist with the gate of the common-gate device moved onto a break
+proc broken_netlist {text subckt net input} {
     set lines [split $text \n]
     set inside 0
     set found {}
@@ -50,7 +50,7 @@ proc broken_netlist {text subckt net} {
         if {$first eq ".subckt"} { set inside [expr {[string tolower [lindex $words 1]] eq $subckt}] }
         if {$inside && [string match x* $first] && [llength $words] > 5} {
             set model [lsearch -inline -regexp $words {(?i)^sky130_fd_pr__[np]fet}]
-            if {$model ne "" && [lindex $words 2] eq $net} {
+            if {$model ne "" && [lindex $words 2] eq $net && [lindex $words 3] eq $input} {
                 lappend found [lindex $words 0]
                 set line [join [lreplace $words 2 2 ${net}_load]]
             }
@@ -62,7 +62,7 @@ proc broken_netlist {text subckt net} {
         }
         lappend out $line
     }
-    if {[llength $found] != 1} { fail "$subckt has [llength $found] transistors with the gate on $net: $found" }
+    if {[llength $found] != 1} { fail "$subckt has [llength $found] transistors with the gate on $net and the source on $input: $found" }
     return [join $out \n]
 }
 
@@ -87,6 +87,7 @@ wrdata $data d_re d_im l_re l_im i_re i_im"
 .control
 set wr_singlescale
 set wr_vecnames
+alter iin acmag = 0
 ac dec 40 1k 2g
 $probe
 .endc
@@ -103,10 +104,10 @@ $probe
 
 set source [read_text $env(SIGNOFF_NETLIST)]
 set figures {}
-foreach {loop subckt net path} $loops {
+foreach {loop subckt net input path} $loops {
     puts "stab: loop $loop, break at $subckt $net"
     set netlist [file join $folder netlist_$loop.spice]
-    write_text $netlist [broken_netlist $source $subckt $net]
+    write_text $netlist [broken_netlist $source $subckt $net $input]
     set voltage [run_case $loop $net $netlist $path v 1 0]
     set current [run_case $loop $net $netlist $path i 0 1]
     set freqs [measure::column $voltage frequency]

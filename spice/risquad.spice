@@ -13,7 +13,7 @@ Xmux vdd vss iin p x z c_p c_x c_x2 c_xn c_zn cb_p cb_x cb_x2 cb_xn cb_zn ib_mux
 Xout vdd vss zc outp outn ib_out out_mirror
 
 * R from X to the n terminal, 4 kOhm on the beta-multiplier's width
-XR x n vss sky130_fd_pr__res_high_po W=1 L=11.1
+XR x n vss sky130_fd_pr__res_high_po W=1 L=11
 
 * C1 at X and C2 at Z, 20 pF each as four 50 um squares
 XC1a x vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1

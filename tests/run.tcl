@@ -90,6 +90,12 @@ check "dead OUTN misses" {
 check "swapped output pins miss" {
     expr {[measure::shape_misses lowpass [shifted [shifted [ideal lowpass 1] p 180] n 180] $f0] ne {}}
 }
+check "highpass with 60 deg of lag on both outputs passes" {
+    expr {[measure::shape_misses highpass [shifted [shifted [ideal highpass 1] p -60] n -60] $f0] eq {}}
+}
+check "OUTN lagging OUTP by 15 deg misses" {
+    expr {[measure::shape_misses lowpass [shifted [ideal lowpass 1] n -15] $f0] ne {}}
+}
 check "lowpass judged with a wrong f0 misses" {
     expr {[measure::shape_misses lowpass [ideal lowpass 1] 200e3] ne {}}
 }

@@ -45,14 +45,22 @@ set name ""
 set ports {}
 set devices {}
 set group ""
+set comment_run 0
 foreach line $lines {
     set line [string trim $line]
-    if {$line eq ""} continue
+    if {$line eq ""} { set comment_run 0; continue }
     if {[string match {\**} $line]} {
         set text [string trim [string trimleft $line *]]
-        if {$title eq ""} { set title $text } elseif {$name ne ""} { set group $text }
+        if {$title eq ""} {
+            set title $text
+        } elseif {$name ne ""} {
+            # Join a comment of several lines into one label
+            set group [expr {$comment_run ? "$group\n$text" : $text}]
+            set comment_run 1
+        }
         continue
     }
+    set comment_run 0
     if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name portlist]} {
         set ports [regexp -all -inline {\S+} $portlist]
         continue

@@ -290,7 +290,9 @@ proc measure::shape_misses {function data f0} {
         }
     }}
 
-    # Check OUTN against -OUTP, and the sign of OUTP, at one passband frequency
+    # Check OUTN against -OUTP, and the sign of OUTP, at one passband frequency.
+    # The ideal phase there lies within 6 deg of zero, so a sign error shows as
+    # more than 90 deg while the lag of the mirrors at 10 f0 does not.
     set complementary {{frequency} {
         upvar freq freq dbp dbp dbn dbn degp degp degn degn misses misses
         set ratio [expr {[measure::at $freq $dbn $frequency] - [measure::at $freq $dbp $frequency]}]
@@ -299,7 +301,7 @@ proc measure::shape_misses {function data f0} {
         set sign [expr {fmod(fmod([measure::at $freq $degp $frequency], 360.0) + 540.0, 360.0) - 180.0}]
         if {abs($ratio) > 1.0} { lappend misses [format "OUTN/OUTP %.3g dB at %.4g Hz" $ratio $frequency] }
         if {abs($turn - 180.0) > 10.0} { lappend misses [format "OUTN/OUTP phase %.4g deg at %.4g Hz" $turn $frequency] }
-        if {abs($sign) > 20.0} { lappend misses [format "OUTP phase %.4g deg at %.4g Hz" $sign $frequency] }
+        if {abs($sign) > 90.0} { lappend misses [format "OUTP phase %.4g deg at %.4g Hz" $sign $frequency] }
     }}
 
     switch -- $function {
