@@ -277,5 +277,74 @@ check "missing column is refused" {
 check "frequency outside the sweep is refused" { refuses {*outside the sweep*} { measure::at {1 2 3} {1 1 1} 5 } }
 check "unknown shape is refused" { refuses {*no shape*} { measure::shape_misses notch [ideal bandstop 1] 2e6 } }
 
+puts "bench figures from written data"
+proc figures {bench folder} {
+    global root
+    return [exec tclsh [file join $root tools figures.tcl] $bench $folder 2>@1]
+}
+proc value_of {text name} {
+    if {![regexp -line "^$name = (\\S+)$" $text -> value]} { error "no $name in: $text" }
+    return $value
+}
+proc fresh {name} {
+    global scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+check "startup ratio, slow ramp worse" {
+    set folder [fresh startup_slow]
+    write_file [file join $folder currents.txt] "current_fast = 1.0e-05\ncurrent_slow = 0.97e-05\ncurrent_edge = 1.01e-05\n"
+    near [value_of [figures startup $folder] iref_ratio] 0.97 1e-9
+}
+check "startup ratio, EN edge worse" {
+    set folder [fresh startup_edge]
+    write_file [file join $folder currents.txt] "current_fast = 1.0e-05\ncurrent_slow = 0.99e-05\ncurrent_edge = 1.03e-05\n"
+    near [value_of [figures startup $folder] iref_ratio] 1.03 1e-9
+}
+check "startup with a dead core fails" {
+    set folder [fresh startup_dead]
+    write_file [file join $folder currents.txt] "current_fast = 1.0e-10\ncurrent_slow = 1.0e-10\ncurrent_edge = 1.0e-10\n"
+    refuses {*under half its design value*} { figures startup $folder }
+}
+check "startup with a garbled current fails" {
+    set folder [fresh startup_garbled]
+    write_file [file join $folder currents.txt] "current_fast = 1.0e-05\ncurrent_slow = x\ncurrent_edge = 1.0e-05\n"
+    refuses {*no current_slow*} { figures startup $folder }
+}
+check "func counts nine ideal cases" {
+    set folder [fresh func_ideal]
+    foreach index {0 1 2 3 4} name {lowpass bandpass highpass bandstop allpass} {
+        file copy [file join $cases ideal_${name}_q1.txt] [file join $folder case$index]
+    }
+    set handle [open [file join $cases ideal_bandpass_q1.txt]]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set muted [lindex $lines 0]
+    foreach line [lrange $lines 1 end] {
+        lassign $line f mp pp mn pn
+        append muted \n [format " %s %.8e %s %.8e %s" $f [expr {$mp * 1e-3}] $pp [expr {$mn * 1e-3}] $pn]
+    }
+    foreach index {5 6 7 8} { write_file [file join $folder case$index] $muted\n }
+    expr {[value_of [figures func $folder] cases_ok] == 9}
+}
+check "func counts eight with a live mute case" {
+    set folder [file join $scratch func_ideal]
+    file copy -force [file join $cases ideal_bandpass_q1.txt] [file join $folder case8]
+    expr {[value_of [figures func $folder] cases_ok] == 8}
+}
+check "func without a case file fails" {
+    set folder [file join $scratch func_ideal]
+    file delete [file join $folder case3]
+    refuses {*no data file*} { figures func $folder }
+}
+check "bandpass figures of the ideal response" {
+    set folder [fresh ac_bp]
+    file copy [file join $cases ideal_bandpass_q1.txt] [file join $folder bandpass.txt]
+    set text [figures ac_bp $folder]
+    expr {[near [value_of $text f0_mhz] 2.0 0.002] && [near [value_of $text q] 1.0 0.005]}
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -102,6 +102,23 @@ if {[catch {
             set table [load record.txt]
             figure thd_pct [measure::thd [measure::column $table time] [measure::column $table out_p] $frequency]
         }
+        startup {
+            set handle [open [file join $folder currents.txt]]
+            set text [read $handle]
+            close $handle
+            foreach name {current_fast current_slow current_edge} {
+                if {![regexp "$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+                    error "figures: currents.txt holds no $name"
+                }
+                set $name $value
+            }
+            # A dead core reads leakage after both ramps, so the ratio alone can't show it
+            if {$current_fast < 5e-6} {
+                error [format "figures: the bias current after the 1 us ramp is %.3g uA, under half its design value" [expr {$current_fast * 1e6}]]
+            }
+            figure current_fast_ua [expr {$current_fast * 1e6}]
+            figure iref_ratio [measure::worst_ratio [list [expr {$current_slow / $current_fast}] [expr {$current_edge / $current_fast}]]]
+        }
         default { error "figures: no bench $bench" }
     }
 } message]} {
