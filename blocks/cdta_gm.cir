@@ -5,41 +5,40 @@
 xdi ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 $ unit diode at 10 uA
 
 * tail
-xt1 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 $ tail unit, low Vdsat
-xt2 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 $ tail unit, low Vdsat
-xt3 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 $ tail unit, low Vdsat
-xt4 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 $ tail unit, low Vdsat
-xt5 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 $ tail unit, low Vdsat
-xt6 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 $ tail unit, low Vdsat
+* Scale the tail units and the pair together to 0.99 of the bias unit, which keeps the pair density and centres gm*R.
+xt1 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=15.85 L=2 nf=2 $ tail unit, low Vdsat
+xt2 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=15.85 L=2 nf=2 $ tail unit, low Vdsat
+xt3 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=15.85 L=2 nf=2 $ tail unit, low Vdsat
+xt4 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=15.85 L=2 nf=2 $ tail unit, low Vdsat
+xt5 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=15.85 L=2 nf=2 $ tail unit, low Vdsat
+xt6 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=15.85 L=2 nf=2 $ tail unit, low Vdsat
 
 * input pair
-xpz da z tail vss sky130_fd_pr__nfet_01v8_lvt W=10.5 L=2 nf=4 $ three bias units, same density
-xpv db vref tail vss sky130_fd_pr__nfet_01v8_lvt W=10.5 L=2 nf=4 $ three bias units, same density
+xpz fz z tail vss sky130_fd_pr__nfet_01v8_lvt W=10.4 L=2 nf=4 $ three bias units, same density
+xpv fv vref tail vss sky130_fd_pr__nfet_01v8_lvt W=10.4 L=2 nf=4 $ three bias units, same density
 
-* pair loads
-xla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=1 nf=8 $ diode at 30 uA
-xlb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=1 nf=8 $ diode at 30 uA
+* fold sources
+xqb pb ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 $ unit copy
+xqd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 $ unit diode
+xsz fz pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 $ five units, L=2 for ro at the fold
+xsv fv pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=8 $ five units, L=2 for ro at the fold
 
-* push copy
-xoa oa da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=1 nf=8 $ matches load
-xoca x pcas oa vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5 nf=8 $ cascode for output resistance
+* fold cascodes
+* Tie each cascode body to its source so the lower Vth leaves room for the fold source at 1.62 V.
+xcz nd pcas fz fz sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 nf=4 $ wide for gm, short for a fast fold
+xcv x pcas fv fv sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 nf=4 $ push output, wide for gm
 
-* pull copy
-xob ob db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=1 nf=8 $ matches load
-xocb nd pcas ob vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5 nf=8 $ cascode
-xnd sd nd vss vss sky130_fd_pr__nfet_01v8_lvt W=128 L=1 nf=16 $ wide for low Vdsat
-xncd nd ncas sd vss sky130_fd_pr__nfet_01v8_lvt W=128 L=1 nf=16 $ cascode
-xns sx nd vss vss sky130_fd_pr__nfet_01v8_lvt W=128 L=1 nf=16 $ wide for low Vdsat
-xncs x ncas sx vss sky130_fd_pr__nfet_01v8_lvt W=128 L=1 nf=16 $ cascode for output resistance
+* pull mirror
+xnd sd nd vss vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=2 $ small gate area for a fast pole
+xncd nd ncas sd vss sky130_fd_pr__nfet_01v8_lvt W=12 L=1 nf=2 $ cascode, matches output
+xns sx nd vss vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=2 $ matches input
+xncs x ncas sx vss sky130_fd_pr__nfet_01v8_lvt W=12 L=1 nf=2 $ L=1 for r_x
 
-* pfet cascode bias
+* cascode bias
+* Size the pcas diode so the fold sources and the x cascodes both saturate at 1.62 V from -40 to 125 C.
 xbp pcas ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 $ half unit, 5 uA
-xbr pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=2 $ load replica at load density
-xbc pcas pcas pr vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 $ cascode replica at cascode density
-
-* nfet cascode bias
-* Size the ncas diode so the x sink cascode still saturates with x at 0.3 V (ff, 125 C, 1.62 V).
-xbn ncas pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=2 $ 5 uA copy
-xbnd ncas ncas vss vss sky130_fd_pr__nfet_01v8_lvt W=2.15 L=1 nf=1 $ dense diode sets cascode gate
+xbc pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.2 L=2 nf=1 $ dense diode sets fold level
+xbn ncas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 $ half unit, 5 uA
+xbnd ncas ncas vss vss sky130_fd_pr__nfet_01v8_lvt W=0.9 L=2 nf=1 $ dense diode sets cascode gate
 
 .ends cdta_gm

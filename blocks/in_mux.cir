@@ -40,10 +40,10 @@ XMp1c gp pc p1s vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 $ cascode for two units
 XMn2f n2fs gp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 $ unit pfet mirror, half scale
 XMn2fc gn2 pc n2fs vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 $ cascode
 XMn2c gn2 nc n2s vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 $ cascode
-XMn2 n2s gn2 vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 $ unit nfet mirror diode
+XMn2 n2s gn2 vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 $ unit nfet mirror diode, L=2 halves the mismatch
 
 * p copy
-XMcpn cpm gn2 vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 $ unit nfet mirror
+XMcpn cpm gn2 vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 $ unit nfet mirror, L=2 for about 1.3% sigma
 XMcpnc cp nc cpm vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 $ cascode
 XMcpp cps pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 $ unit DC cancel
 XMcppc cp pc cps vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 $ cascode
@@ -51,7 +51,7 @@ XMswp cp c_p p vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 $ switch
 XMdmp cp cb_p dpz vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 $ dump switch
 
 * x copy
-XMcxn cxm gn2 vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 $ unit nfet mirror
+XMcxn cxm gn2 vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 $ unit nfet mirror, L=2 for about 1.3% sigma
 XMcxnc cx nc cxm vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 $ cascode
 XMcxp cxs pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 $ unit DC cancel
 XMcxpc cx pc cxs vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 $ cascode
@@ -59,7 +59,7 @@ XMswx cx c_x x vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 $ switch
 XMdmx cx cb_x dx vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 $ dump switch
 
 * x2 copy
-XMcx2n cx2m gn2 vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 $ unit nfet mirror
+XMcx2n cx2m gn2 vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 $ unit nfet mirror, L=2 for about 1.3% sigma
 XMcx2nc cx2 nc cx2m vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 $ cascode
 XMcx2p cx2s pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 $ unit DC cancel
 XMcx2pc cx2 pc cx2s vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 $ cascode
@@ -81,9 +81,9 @@ XMczpc za pc czs vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 $ cascode
 XMzs1 zsm ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 $ unit fold sink
 XMzs2 zsm ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 $ unit fold sink
 XMzsc za nc zsm vss sky130_fd_pr__nfet_01v8_lvt W=32 L=1 $ cascode, keeps fold loss under 0.1%
-XMzcg czn ngc za vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 $ dummy stage, same device as the nfet mirror
-XMzcap1 za vdd za vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 $ inverted gate, matches the load on gn2
-XMzcap2 za vdd za vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 $ inverted gate, matches the load on gn2
+XMzcg czn ngc za vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 $ dummy stage, same device as the nfet mirror
+XMzcap1 za vdd za vss sky130_fd_pr__nfet_01v8_lvt W=9.5 L=2 $ inverted gate, sets the zn lag to that of gn2
+XMzcap2 za vdd za vss sky130_fd_pr__nfet_01v8_lvt W=9.5 L=2 $ inverted gate, sets the zn lag to that of gn2
 XMzcp czns pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 $ unit DC cancel
 XMzcpc czn pc czns vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 $ cascode
 XMswzn czn c_zn z vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 $ switch

@@ -26,6 +26,7 @@ XMzm zcs zc vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 $ unit nfet mirror, zc n
 XMn1a onm zc vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 $ unit nfet mirror
 XMn1b onm zc vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 $ unit nfet mirror
 XMn1c outn nc onm vss sky130_fd_pr__nfet_01v8_lvt W=48 L=1 $ cascode for two units
+XMoncap1 onm vdd onm vss sky130_fd_pr__nfet_01v8_lvt W=10 L=6 $ inverted gate, lags outn like the gpo stage
 XMn2a onps pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 $ unit DC cancel
 XMn2b onps pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 $ unit DC cancel
 XMn2c onps pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 $ unit DC cancel
@@ -37,13 +38,19 @@ XMfnc gpo nc pfm vss sky130_fd_pr__nfet_01v8_lvt W=24 L=1 $ cascode
 XMpoc gpo pc pos vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 $ cascode
 XMpo pos gpo vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 $ unit pfet mirror diode at 15 uA
 
+* outp sink reference
+XMks kss pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 $ unit source at the zc bias Vsd
+XMksc kg pc kss vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 $ cascode
+XMkc kg nc kgs vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 $ cascode, same Vds as the outp sinks
+XMkd kgs kg vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 $ unit diode for the outp sinks
+
 * outp copy
 XMp1a opqs gpo vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 $ unit pfet mirror
 XMp1b opqs gpo vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 $ unit pfet mirror
 XMp1c outp pc opqs vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 $ cascode for two units
-XMp2a opm ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 $ unit DC cancel
-XMp2b opm ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 $ unit DC cancel
-XMp2c opm ibias vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 $ unit DC cancel
+XMp2a opm kg vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 $ unit DC cancel
+XMp2b opm kg vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 $ unit DC cancel
+XMp2c opm kg vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 $ unit DC cancel
 XMp2d outp nc opm vss sky130_fd_pr__nfet_01v8_lvt W=48 L=1 $ cascode
 
 .ends

@@ -87,8 +87,10 @@ check "OUTN with the sign of OUTP misses" {
 check "dead OUTN misses" {
     expr {[measure::shape_misses bandstop [scaled [ideal bandstop 1] 1.0 1e-3] $f0] ne {}}
 }
-check "swapped output pins miss" {
-    expr {[measure::shape_misses lowpass [shifted [shifted [ideal lowpass 1] p 180] n 180] $f0] ne {}}
+foreach function {lowpass bandpass bandstop allpass} {
+    check "swapped output pins miss in $function" {
+        expr {[measure::shape_misses $function [shifted [shifted [ideal $function 1] p 180] n 180] $f0] ne {}}
+    }
 }
 check "highpass with 60 deg of lag on both outputs passes" {
     expr {[measure::shape_misses highpass [shifted [shifted [ideal highpass 1] p -60] n -60] $f0] eq {}}

@@ -290,17 +290,22 @@ proc measure::shape_misses {function data f0} {
         }
     }}
 
-    # Check OUTN against -OUTP, and the sign of OUTP, at one passband frequency.
-    # The ideal phase there lies within 6 deg of zero, so a sign error shows as
-    # more than 90 deg while the lag of the mirrors at 10 f0 does not.
+    # Check OUTN against -OUTP at one passband frequency
     set complementary {{frequency} {
         upvar freq freq dbp dbp dbn dbn degp degp degn degn misses misses
         set ratio [expr {[measure::at $freq $dbn $frequency] - [measure::at $freq $dbp $frequency]}]
         set turn [expr {[measure::at $freq $degn $frequency] - [measure::at $freq $degp $frequency]}]
         set turn [expr {fmod(fmod($turn, 360.0) + 360.0, 360.0)}]
-        set sign [expr {fmod(fmod([measure::at $freq $degp $frequency], 360.0) + 540.0, 360.0) - 180.0}]
         if {abs($ratio) > 1.0} { lappend misses [format "OUTN/OUTP %.3g dB at %.4g Hz" $ratio $frequency] }
         if {abs($turn - 180.0) > 10.0} { lappend misses [format "OUTN/OUTP phase %.4g deg at %.4g Hz" $turn $frequency] }
+    }}
+
+    # Check the sign of OUTP where the ideal phase lies within 6 deg of zero.
+    # Highpass is left out because its reference at 10 f0 carries the lag of
+    # every mirror, and swapped pins show in the other functions.
+    set positive {{frequency} {
+        upvar freq freq degp degp misses misses
+        set sign [expr {fmod(fmod([measure::at $freq $degp $frequency], 360.0) + 540.0, 360.0) - 180.0}]
         if {abs($sign) > 90.0} { lappend misses [format "OUTP phase %.4g deg at %.4g Hz" $sign $frequency] }
     }}
 
@@ -309,12 +314,14 @@ proc measure::shape_misses {function data f0} {
             apply $within passband $low -1 1
             apply $within stopband $high -1e9 -30
             apply $complementary $low
+            apply $positive $low
         }
         bandpass {
             apply $within peak $f0 -1 1
             apply $within low-skirt $low -1e9 -20
             apply $within high-skirt $high -1e9 -15
             apply $complementary $f0
+            apply $positive $f0
         }
         highpass {
             apply $within passband $high -1 1
@@ -325,6 +332,7 @@ proc measure::shape_misses {function data f0} {
             apply $within passband $low -1 1
             apply $within notch $f0 -1e9 -20
             apply $complementary $low
+            apply $positive $low
         }
         allpass {
             foreach f $freq gain $dbp {
@@ -336,6 +344,7 @@ proc measure::shape_misses {function data f0} {
             set change [expr {[measure::at $freq $degp $f0] - [measure::at $freq $degp $low]}]
             if {abs($change + 180.0) > 20.0} { lappend misses [format "phase change %.4g deg to f0" $change] }
             apply $complementary $low
+            apply $positive $low
         }
         mute {
             foreach f $freq gp $dbp gn $dbn {
