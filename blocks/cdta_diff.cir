@@ -38,18 +38,22 @@ XMoffgp gp enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 $ minimum switch
 XCcp gp vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 60 deg margin with 0.3 pF on p
 
 * p branch pfet mirror
+* Each pfet mirror delays its input top's gate through a poly resistor, which cancels most of the
+* mirror pole near f0. A longer resistor lowers the diode loop margin, 46 deg at tt here.
 XMpci dp vcp spi vdd sky130_fd_pr__pfet_01v8_lvt W=320 L=1 nf=8 $ wide for low Vdsat at fast_lowv
-XMpmi spi dp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 $ L=1 keeps Vgs above two Vdsat when hot
+XMpmi spi gpi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 $ L=1 keeps Vgs above two Vdsat when hot
+XRpi dp gpi vss sky130_fd_pr__res_high_po W=0.35 L=8 $ same lead as the n mirror
 XMpmo spo dp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 $ L=1 keeps Vgs above two Vdsat when hot
 XMpco dcp vcp spo vdd sky130_fd_pr__pfet_01v8_lvt W=320 L=1 nf=8 $ matches input cascode
 XMoffdp dp en vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 $ minimum switch
 
 * p copy nfet mirror
 XMnci dcp vcn sni vss sky130_fd_pr__nfet_01v8 W=30 L=0.5 $ low Vdsat for zc at 0.45 V
-XMnmi sni dcp vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 $ low Vdsat at 39 uA
-XMnmz snz dcp vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 $ matches input
+XMnmi sni gni vss vss sky130_fd_pr__nfet_01v8 W=60 L=2 $ L=2 for 0.5% sigma, W=60 keeps Vdsat low when hot
+XRni dcp gni vss sky130_fd_pr__res_high_po W=0.35 L=1.5 $ 2.5 kOhm lead, sets p lag near the x route for the notch
+XMnmz snz dcp vss vss sky130_fd_pr__nfet_01v8 W=60 L=2 $ matches input
 XMncz z vcn snz vss sky130_fd_pr__nfet_01v8 W=30 L=0.5 $ matches input cascode, Rout at z
-XMnmc snc dcp vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 $ matches input
+XMnmc snc dcp vss vss sky130_fd_pr__nfet_01v8 W=60 L=2 $ matches input
 XMncc zc vcn snc vss sky130_fd_pr__nfet_01v8 W=30 L=0.5 $ matches input cascode
 XMoffdcp dcp enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 $ minimum switch
 
@@ -65,7 +69,8 @@ XCcn gn vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ smaller, the 4 kOhm at n adds m
 
 * n branch pfet mirror
 XMqci dn vcp sqi vdd sky130_fd_pr__pfet_01v8_lvt W=320 L=1 nf=8 $ wide for low Vdsat at fast_lowv
-XMqmi sqi dn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 $ L=1 keeps Vgs above two Vdsat when hot
+XMqmi sqi gqi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 $ L=1 keeps Vgs above two Vdsat when hot
+XRqi dn gqi vss sky130_fd_pr__res_high_po W=0.35 L=8 $ about 9 kOhm, 0.7 deg at 2 MHz with 46 deg diode-loop margin
 XMqmz sqz dn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 $ L=1 keeps Vgs above two Vdsat when hot
 XMqcz z vcp sqz vdd sky130_fd_pr__pfet_01v8_lvt W=320 L=1 nf=8 $ matches input cascode, Rout at z
 XMqmc sqc dn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 $ L=1 keeps Vgs above two Vdsat when hot

@@ -87,8 +87,9 @@ the finding, and says where that part is not built yet.
        0.71·f0, 17.3 µA at a 15 µA input, on a tail of about 39 µA at slow.
      - low
      - Every class-A current is sized on the peaks at slow.
-     - A recorded all-pass transient at slow is not built yet and is
-       listed in ``signoff/pending``.
+     - The recorded all-pass transient at slow at 0.71·f0 is not built yet
+       and is listed in ``signoff/pending``. tran_ap drives all-pass at f0
+       with 15 µA at every corner.
    * - 10
      - A whole-circuit 1 ms start-up ramp at 1 ns steps takes about 30 min a
        corner.
@@ -112,6 +113,8 @@ the finding, and says where that part is not built yet.
      - medium
      - The n branch of cdta_diff is biased for 15 µA at slow, where the
        constant-gm current falls to 0.65 of typical.
-     - cdta_diff block transient at slow. The all-pass transient at f0 with
-       a distortion limit in func is not built yet and is listed in
+     - tran_ap at every corner, held by the project's row
+       ap_thd_full_input (THD of OUTP at most 1% in all-pass at f0 with
+       15 µA peak). It reads 1.57% at tt and 2.35% at fast, a soft
+       distortion rather than a cut-off, and stands in
        ``signoff/pending``.

@@ -92,7 +92,7 @@ if {[catch {
             figure out_density_pa [expr {[measure::at $freqs $densities $f0] * 1e12}]
             figure out_rms_na [expr {[measure::rms_integral $freqs $densities 10e3 20e6] * 1e9}]
         }
-        tran_bp {
+        tran_bp - tran_ap {
             set handle [open [file join $folder stimulus.txt]]
             set text [read $handle]
             close $handle

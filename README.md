@@ -39,12 +39,35 @@ Q stays put over process and temperature while f0 tracks R·C.
 
 ## Results
 
-The figures below come from `signoff run signoff/risquad.toml` on the
-schematic transistors (every block netlisted from its xschem schematic, with
+The figures below come from one `signoff run signoff/risquad.toml` of this
+tree on 24 December 2026, on the schematic transistors (every block netlisted from its xschem schematic, with
 estimated wire loads, and the decoder as the kit's transistor-level cells).
-No block is drawn yet, so nothing here comes from an extracted layout.
+No block is drawn yet, so nothing here comes from an extracted layout. The
+corners are tt (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -40 °C, resistors and
+capacitors high) and fast (ff, 1.98 V, 125 °C, resistors and capacitors low).
 
-RESULTS_TABLE
+| Row | Limit | Worst over the three corners | Where | Status |
+|---|---|---|---|---|
+| Bandpass f0 at typical | 1.9 to 2.1 MHz | 1.978 MHz | tt | met |
+| Highest f0, corners and -40/27/125 °C | at most 2.52 MHz | 2.674 MHz | fast, -40 °C | open, out of reach untrimmed |
+| Lowest f0, corners and -40/27/125 °C | at least 1.52 MHz | 1.463 MHz | slow, 125 °C | open, out of reach untrimmed |
+| Bandpass Q | 0.8 to 1.25 | 1.018 to 1.033 | tt | met |
+| Lowpass gain at 10 kHz | ±1 dB | +0.15 dB | fast | met |
+| Bandstop notch depth at f0 | at least 25 dB | 31.6 dB | slow | met |
+| Notch depth, 30 mismatch samples | at least 20 dB | 22.8 dB | tt | met |
+| Notch depth at typical (stretch) | at least 35 dB | 35.7 dB | tt | met |
+| Bandpass THD, 10 µA peak at f0 | at most 1% | 0.87% | fast | met |
+| Supply current at typical | at most 1.1 mA | 0.69 mA | tt | met |
+| p terminal impedance to 10 MHz (stretch) | at most 200 Ω | 264 Ω | slow | missed |
+| n terminal impedance to 10 MHz (stretch) | at most 200 Ω | 163 Ω | slow | met |
+| Function of every code and EN low, typical | 9 cases | 9 | tt | met |
+| Function of every code and EN low, every corner | 9 cases | 8 | fast (all-pass -1.03 dB at 10·f0) | open |
+| Phase margin, p / n / iin loops | at least 45° | 81.9° / 86.4° / 64.1° | fast | met |
+| Bias start-up ratio | 0.98 to 1.02 | 1.009 | slow | met |
+| Output noise density at f0 (measured) | none | 60 to 88 pA/√Hz | tt 73 | printed |
+| Output noise, 10 kHz to 20 MHz (measured) | none | 127 to 205 nA | tt 161 | printed |
+| All-pass THD, 15 µA peak at f0 (own row) | at most 1% | 2.35% | fast | open |
+| Model f0, decoder bench, reset test, flow | | not built yet | | open |
 
 Rows that are not met stand in `signoff/pending` with their reasons. The f0
 spread rows are out of reach without a trim, because an untrimmed f0 follows
