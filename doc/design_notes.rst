@@ -92,6 +92,8 @@ Headroom at the fast corner
 At ff, 125 °C pfet_01v8_lvt |Vth| falls to about 0.2 V, so a low-voltage
 cascoded pfet diode cannot hold both of its devices in saturation. The block
 benches show the diode-side cascodes in in_mux (p1c) and out_mirror (poc)
-0.09 V short at fast and at fast with 1.62 V. The function still passes at
-the fast corner of signoff run. The crossings are listed in
+0.09 V short at fast and at fast with 1.62 V. The whole filter run at this
+crossing (``signoff sim signoff/risquad.toml func --corner fast --at vdd=1.62``)
+reads cases_ok = 7: highpass is -1.11 dB and all-pass -1.02 dB near 10·f0,
+while f0, Q (1.003) and the loop margins hold. The crossing stands in
 ``signoff/pending`` until the structure is changed.
