@@ -1,9 +1,5 @@
 #!/usr/bin/env tclsh
-# Regulated input loops, phase margin by double injection
-#
-# Each loop is broken at the gate of its common-gate device in a copy of the
-# netlist: a series voltage source and a shunt current source are added there,
-# and two AC runs give Tv and Ti.
+# Input loop phase margins
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools measure.tcl]
@@ -38,7 +34,8 @@ proc write_text {path text} {
     close $handle
 }
 
-# Copy the netlist with the gate of the common-gate device moved onto a break
+# Copy the netlist with the gate of the common-gate device moved onto a break,
+# a series voltage source and a shunt current source for double injection
 proc broken_netlist {text subckt net input} {
     set lines [split $text \n]
     set inside 0

@@ -15,9 +15,9 @@ XMbdi pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 $ matches booster loads
 XMoffpb pb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 $ minimum switch
 
 * pfet cascode bias
-* Retune XMcpd after any change to the pfet mirrors, since at fast_lowv the tops and
+* Retune XMcpd after any change to the pfet mirrors, since at ff, 1.62 V, 125 C the tops and
 * their input cascodes share only about 0.1 V of margin between them.
-XMcpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.6 L=1 $ W set so mirror tops keep 50 mV at fast_lowv
+XMcpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.6 L=1 $ W set so mirror tops keep 50 mV at ff, 1.62 V, 125 C
 XMcps vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 $ unit copy
 XMoffcp vcp en vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 $ minimum switch
 
@@ -40,7 +40,7 @@ XCcp gp vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 60 deg margin with 0.3 pF on p
 * p branch pfet mirror
 * Each pfet mirror delays its input top's gate through a poly resistor, which cancels most of the
 * mirror pole near f0. A longer resistor lowers the diode loop margin, 46 deg at tt here.
-XMpci dp vcp spi vdd sky130_fd_pr__pfet_01v8_lvt W=320 L=1 nf=8 $ wide for low Vdsat at fast_lowv
+XMpci dp vcp spi vdd sky130_fd_pr__pfet_01v8_lvt W=320 L=1 nf=8 $ wide for low Vdsat at ff, 1.62 V, 125 C
 XMpmi spi gpi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 $ L=1 keeps Vgs above two Vdsat when hot
 XRpi dp gpi vss sky130_fd_pr__res_high_po W=0.35 L=8 $ same lead as the n mirror
 XMpmo spo dp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 $ L=1 keeps Vgs above two Vdsat when hot
@@ -68,7 +68,7 @@ XMoffgn gn enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 $ minimum switch
 XCcn gn vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ smaller, the 4 kOhm at n adds margin
 
 * n branch pfet mirror
-XMqci dn vcp sqi vdd sky130_fd_pr__pfet_01v8_lvt W=320 L=1 nf=8 $ wide for low Vdsat at fast_lowv
+XMqci dn vcp sqi vdd sky130_fd_pr__pfet_01v8_lvt W=320 L=1 nf=8 $ wide for low Vdsat at ff, 1.62 V, 125 C
 XMqmi sqi gqi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 $ L=1 keeps Vgs above two Vdsat when hot
 XRqi dn gqi vss sky130_fd_pr__res_high_po W=0.35 L=8 $ about 9 kOhm, 0.7 deg at 2 MHz with 46 deg diode-loop margin
 XMqmz sqz dn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 $ L=1 keeps Vgs above two Vdsat when hot

@@ -321,7 +321,7 @@ check "func counts nine ideal cases" {
         file copy [file join $cases ideal_${name}_q1.txt] [file join $folder case$index]
     }
     set handle [open [file join $cases ideal_bandpass_q1.txt]]
-    set lines [split [string trim [read $handle]] \n]
+    set lines [lrange [split [string trim [read $handle]] \n] 1 end]
     close $handle
     set muted [lindex $lines 0]
     foreach line [lrange $lines 1 end] {

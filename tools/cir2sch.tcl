@@ -1,11 +1,5 @@
 #!/usr/bin/env tclsh
 # Block netlist to xschem schematic
-#
-# usage: tclsh tools/cir2sch.tcl blocks/NAME.cir xschem/NAME.sch
-#
-# Every device becomes a kit symbol whose pins carry net labels, with its size
-# reason as text beside it. Each signal net also gets its estimated wire load,
-# 1 fF plus 0.5 fF per device terminal, as a capacitor that LVS ignores.
 
 # Pin offsets of the kit symbols
 set pins(nfet) {d {20 -30} g {-20 0} s {20 30} b {20 0}}
@@ -34,7 +28,7 @@ proc kind_of {model} {
 }
 
 # Read the block netlist
-if {[llength $argv] != 2} { fail "usage: cir2sch.tcl NAME.cir NAME.sch" }
+if {[llength $argv] != 2} { fail "usage: tclsh tools/cir2sch.tcl blocks/NAME.cir xschem/NAME.sch" }
 lassign $argv source target
 if {[catch {open $source} handle]} { fail "can't read $source" }
 set lines [split [read $handle] \n]
@@ -158,7 +152,7 @@ foreach device $devices {
     puts $out "T {$reason} [expr {$x + 90}] [expr {$y - 10}] 0 0 0.2 0.2 {}"
 }
 
-# Estimated wire loads
+# Estimated wire loads, 1 fF plus 0.5 fF a device terminal, ignored by LVS
 incr column
 set row 0
 puts $out "T {estimated wire loads} [expr {$column * 700}] -120 0 0 0.3 0.3 {}"

@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# Compare a block netlist with the netlist xschem wrote from its schematic
-#
-# usage: tclsh tools/compare_netlists.tcl blocks/NAME.cir build/xschem/NAME.spice
+# Block netlist against its xschem netlist
 
 proc fail {message} {
     puts stderr "compare: $message"

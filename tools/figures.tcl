@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
-# Bench figures from the data that a deck wrote
-#
-# usage: tclsh tools/figures.tcl BENCH [FOLDER]
-# FOLDER defaults to $SIGNOFF_DIR. Prints "name = value" lines.
+# Bench figures from written data
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -22,7 +19,7 @@ proc bandpass_of {table} {
 
 lassign $argv bench folder
 if {$folder eq ""} {
-    if {![info exists ::env(SIGNOFF_DIR)]} { puts stderr "figures: no folder given"; exit 2 }
+    if {![info exists ::env(SIGNOFF_DIR)]} { puts stderr "usage: tclsh tools/figures.tcl BENCH \[FOLDER\], FOLDER from SIGNOFF_DIR by default"; exit 2 }
     set folder $::env(SIGNOFF_DIR)
 }
 

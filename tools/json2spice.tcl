@@ -1,11 +1,5 @@
 #!/usr/bin/env tclsh
-# Mapped decoder to a SPICE subcircuit of kit cells
-#
-# usage: tclsh tools/json2spice.tcl build/risquad_ctrl.json build/risquad_ctrl.spice
-#
-# The kit's cell subcircuits carry their supply pins (VGND VNB VPB VPWR), which
-# Yosys does not see, so every instance line is written here in the port order
-# of the kit's SPICE, with the rails on vdd and vss.
+# Mapped decoder to kit-cell SPICE
 package require json
 
 proc fail {message} {
@@ -14,7 +8,7 @@ proc fail {message} {
 }
 
 lassign $argv source target
-if {[llength $argv] != 2} { fail "usage: json2spice.tcl NETLIST.json OUT.spice" }
+if {[llength $argv] != 2} { fail "usage: tclsh tools/json2spice.tcl build/risquad_ctrl.json build/risquad_ctrl.spice" }
 if {[catch {open $source} handle]} { fail "can't read $source" }
 set design [json::json2dict [read $handle]]
 close $handle
@@ -65,6 +59,7 @@ dict for {instance cell} [dict get $module cells] {
     set type [dict get $cell type]
     if {![info exists cell_ports($type)]} { fail "$instance: $type is not a sky130_fd_sc_hd cell" }
     set connections [dict get $cell connections]
+    # Put the supply pins that Yosys does not see on the rails
     set nodes {}
     foreach pin $cell_ports($type) {
         switch -- $pin {

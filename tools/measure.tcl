@@ -1,12 +1,10 @@
 # Bench measurements
-#
-# Every proc raises an error on missing, short or garbled data, so a bench
-# that can't be judged fails instead of printing a zero.
 
 namespace eval measure {
     variable pi [expr {acos(-1)}]
 }
 
+# Fail on missing, short or garbled data, so that a bench that can't be judged never reads zero
 proc measure::fail {message} {
     return -code error "measure: $message"
 }
@@ -15,7 +13,7 @@ proc measure::fail {message} {
 proc measure::read_table {path} {
     if {![file readable $path]} { fail "no data file $path" }
     set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
+    set lines [lsearch -all -inline -not -regexp [split [string trim [read $handle]] \n] {^\s*#}]
     close $handle
     if {[llength $lines] < 3} { fail "$path holds fewer than two data rows" }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]

@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# Response table and plot from a func run
-#
-# usage: tclsh tools/report.tcl RUN_FOLDER OUT.png
+# Response table and plot
 
 source [file join [file dirname [info script]] measure.tcl]
 

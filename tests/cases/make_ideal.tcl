@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
-# Ideal second-order responses for the shape tests
-#
-# Writes ideal_<function>_q<Q>.txt in this folder: OUTP = H(s) and OUTN = -H(s)
-# of an exact biquad with f0 = 2 MHz, in the func bench's wrdata layout.
+# Ideal biquad responses
 
 set pi [expr {acos(-1)}]
 set f0 2e6
@@ -35,6 +32,7 @@ foreach q {0.8 1 1.25} {
     foreach {function numerator} $numerators {
         set path [file join $folder ideal_${function}_q$q.txt]
         set out [open $path w]
+        puts $out "# Written by tests/cases/make_ideal.tcl, do not edit"
         puts $out " frequency mag_p ph_p mag_n ph_n"
         set unwrapped_p ""
         set unwrapped_n ""
