@@ -70,8 +70,8 @@ proc run_case {loop net netlist path run vinj iinj} {
     set deck [file join $folder stab_${loop}_$run.sp]
     set probe "let d_re = real(v($path.$net))
 let d_im = imag(v($path.$net))
-let l_re = real(v($path.${::net}_load))
-let l_im = imag(v($path.${::net}_load))
+let l_re = real(v($path.${net}_load))
+let l_im = imag(v($path.${net}_load))
 let i_re = real(i(v.$path.vbreak))
 let i_im = imag(i(v.$path.vbreak))
 wrdata $data d_re d_im l_re l_im i_re i_im"
@@ -100,7 +100,6 @@ $probe
 }
 
 set source [read_text $env(SIGNOFF_NETLIST)]
-set figures {}
 foreach {loop subckt net input path} $loops {
     puts "stab: loop $loop, break at $subckt $net"
     set netlist [file join $folder netlist_$loop.spice]

@@ -46,8 +46,8 @@ if {[catch {
         func {
             set names {lowpass bandpass highpass bandstop allpass mute mute mute mute}
             set labels {000 001 010 011 100 101 110 111 {EN low}}
-            set f0 [dict get [measure::bandpass [dict get [measure::read_case [file join $folder case1]] freq] \
-                                  [dict get [measure::read_case [file join $folder case1]] mag_p]] f0]
+            set bandpass [measure::read_case [file join $folder case1]]
+            set f0 [dict get [measure::bandpass [dict get $bandpass freq] [dict get $bandpass mag_p]] f0]
             set good 0
             foreach index {0 1 2 3 4 5 6 7 8} function $names label $labels {
                 set misses [measure::shape_misses $function [measure::read_case [file join $folder case$index]] $f0]
