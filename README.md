@@ -69,6 +69,11 @@ capacitors high) and fast (ff, 1.98 V, 125 °C, resistors and capacitors low).
 | All-pass THD, 15 µA peak at f0 (own row) | at most 1% | 2.35% | fast | open |
 | Model f0, decoder bench, reset test, flow | | not built yet | | open |
 
+![Responses at typical](doc/plots/responses_tt.png)
+
+The plot is OUTP/Iin of every function from `make sim` on the same tree, at
+typical on the schematic transistors.
+
 Rows that are not met stand in `signoff/pending` with their reasons. The f0
 spread rows are out of reach without a trim, because an untrimmed f0 follows
 the kit's R·C.
