@@ -1,16 +1,14 @@
 risquad bias start-up
-.param trise=1n
 
-* bias block with the blocks it feeds, ammeters on the constant-gm outputs
+* bias block with the blocks it feeds, an ammeter on ib_gm
 .subckt loaded supply en
 Iref 0 iref 10u
 Rref iref 0 10meg
 Cref iref 0 1p
 Xbias supply 0 en iref ib_diff ib_gm ib_mux ib_out vref bias_cgm
-Vmeter_diff ib_diff ib_diff_in 0
 Vmeter_gm ib_gm ib_gm_in 0
 Xgm supply 0 vref vref x ib_gm_in cdta_gm
-Xdiff supply 0 en p n z zc ib_diff_in cdta_diff
+Xdiff supply 0 en p n z zc ib_diff cdta_diff
 Xmux supply 0 iin p x z 0 0 0 0 0 supply supply supply supply supply ib_mux in_mux
 Xout supply 0 zc outp outn ib_out out_mirror
 Rsource iin 0 1meg

@@ -315,6 +315,10 @@ check "startup with a garbled current fails" {
     write_file [file join $folder currents.txt] "current_fast = 1.0e-05\ncurrent_slow = x\ncurrent_edge = 1.0e-05\n"
     refuses {*no current_slow*} { figures startup $folder }
 }
+check "THD bench without its stimulus file fails" {
+    set folder [fresh tran_missing]
+    refuses {*no data file*} { figures tran_bp $folder }
+}
 check "func counts nine ideal cases" {
     set folder [fresh func_ideal]
     foreach index {0 1 2 3 4} name {lowpass bandpass highpass bandstop allpass} {

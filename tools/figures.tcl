@@ -12,6 +12,20 @@ proc load {name} {
     return [measure::read_table [file join $folder $name]]
 }
 
+# One value that ngspice printed into a file as "name = value"
+proc printed {file name} {
+    global folder
+    set path [file join $folder $file]
+    if {![file readable $path]} { error "figures: no data file $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp "$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "figures: $file holds no $name"
+    }
+    return $value
+}
+
 # Bandpass f0 from the sweep in bandpass.txt
 proc bandpass_of {table} {
     return [measure::bandpass [measure::column $table frequency] [measure::column $table mag_p]]
@@ -90,24 +104,13 @@ if {[catch {
             figure out_rms_na [expr {[measure::rms_integral $freqs $densities 10e3 20e6] * 1e9}]
         }
         tran_bp - tran_ap {
-            set handle [open [file join $folder stimulus.txt]]
-            set text [read $handle]
-            close $handle
-            if {![regexp {f_stimulus\s*=\s*(\S+)} $text -> frequency] || ![string is double -strict $frequency]} {
-                error "figures: stimulus.txt holds no frequency"
-            }
+            set frequency [printed stimulus.txt f_stimulus]
             set table [load record.txt]
             figure thd_pct [measure::thd [measure::column $table time] [measure::column $table out_p] $frequency]
         }
         startup {
-            set handle [open [file join $folder currents.txt]]
-            set text [read $handle]
-            close $handle
             foreach name {current_fast current_slow current_edge} {
-                if {![regexp "$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-                    error "figures: currents.txt holds no $name"
-                }
-                set $name $value
+                set $name [printed currents.txt $name]
             }
             # A dead core reads leakage after both ramps, so the ratio alone can't show it
             if {$current_fast < 5e-6} {
