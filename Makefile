@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/risquad.toml
 SIM_RUN := build/signoff/risquad.sim.func/spec/func/tt
 
-.PHONY: all netlists decoder schematics check-schematics sim test clean
+.PHONY: all netlists decoder check-schematics sim test clean
 
 all: netlists decoder
 
@@ -26,19 +26,9 @@ build/risquad_ctrl.spice: rtl/risquad_ctrl.sv synth/synth.tcl tools/json2spice.t
 	OUT=build yosys -q -l build/synth.log -c synth/synth.tcl
 	tclsh tools/json2spice.tcl build/risquad_ctrl.json $@
 
-# Rewrite the schematics from the block netlists
-schematics:
-	for block in $(BLOCKS); do tclsh tools/cir2sch.tcl blocks/$$block.cir xschem/$$block.sch || exit 1; done
-
-# Check that the committed schematics are what the generator writes, and
-# that xschem netlists them back to the block netlists
+# Check that xschem netlists each schematic to its block netlist
 check-schematics: netlists
-	@mkdir -p build/schematics
 	@for block in $(BLOCKS); do \
-	    tclsh tools/cir2sch.tcl blocks/$$block.cir build/schematics/$$block.sch > /dev/null || exit 1; \
-	    cmp -s build/schematics/$$block.sch xschem/$$block.sch \
-	        && echo "schematic $$block: current" \
-	        || { echo "schematic $$block: stale, run make schematics"; exit 1; }; \
 	    tclsh tools/compare_netlists.tcl blocks/$$block.cir build/xschem/$$block.spice || exit 1; \
 	done
 

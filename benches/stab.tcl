@@ -14,11 +14,22 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 set folder $::env(SIGNOFF_DIR)
 
-# loop name, subcircuit, gate net, input net, path of its instance from the bench
+# Loop name, subcircuit, break net, input net of a common-gate loop ("-" for a
+# diode loop), path of its instance from the bench. A break net that is a port
+# is probed on the net that the instance line gives it.
 set loops {
-    p  cdta_diff gp  p   xdut.xcdta.xdiff
-    n  cdta_diff gn  n   xdut.xcdta.xdiff
-    in in_mux    gin iin xdut.xmux
+    p        cdta_diff  gp   p    xdut.xcdta.xdiff
+    n        cdta_diff  gn   n    xdut.xcdta.xdiff
+    in       in_mux     gin  iin  xdut.xmux
+    dp       cdta_diff  dp   -    xdut.xcdta.xdiff
+    dn       cdta_diff  dn   -    xdut.xcdta.xdiff
+    dcp      cdta_diff  dcp  -    xdut.xcdta.xdiff
+    gm_nd    cdta_gm    nd   -    xdut.xcdta.xgm
+    mux_gp   in_mux     gp   -    xdut.xmux
+    mux_gn2  in_mux     gn2  -    xdut.xmux
+    out_zc   out_mirror zc   -    xdut.xout:zc
+    out_gpo  out_mirror gpo  -    xdut.xout
+    out_kg   out_mirror kg   -    xdut.xout
 }
 
 proc read_text {path} {
@@ -34,23 +45,34 @@ proc write_text {path text} {
     close $handle
 }
 
-# Copy the netlist with the gate of the common-gate device moved onto a break,
-# a series voltage source and a shunt current source for double injection
+# Copy the netlist with the loop opened at a net: a series voltage source and a
+# shunt current source for double injection. A common-gate loop opens at the
+# gate of the device whose source is the input; a diode loop opens between the
+# drains on the net and every gate and resistor end on it. Devices may come
+# split into fingers.
 proc broken_netlist {text subckt net input} {
-    set lines [split $text \n]
     set inside 0
     set found {}
     set out {}
-    foreach line $lines {
+    foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} { set inside [expr {[string tolower [lindex $words 1]] eq $subckt}] }
-        if {$inside && [string match x* $first] && [llength $words] > 5} {
-            set model [lsearch -inline -regexp $words {(?i)^sky130_fd_pr__[np]fet}]
-            if {$model ne "" && [lindex $words 2] eq $net && [lindex $words 3] eq $input} {
+        if {$inside && [string match x* $first] && [llength $words] > 3} {
+            set model [lsearch -inline -regexp $words {(?i)^sky130_fd_pr__}]
+            if {[regexp -nocase {__[np]fet} $model] && [lindex $words 2] eq $net
+                    && ($input eq "-" || [lindex $words 3] eq $input)} {
                 lappend found [lindex $words 0]
-                set line [join [lreplace $words 2 2 ${net}_load]]
+                set words [lreplace $words 2 2 ${net}_load]
+            } elseif {$input eq "-" && [regexp -nocase {__res_} $model]} {
+                foreach index {1 2} {
+                    if {[lindex $words $index] eq $net} {
+                        lappend found [lindex $words 0]
+                        set words [lreplace $words $index $index ${net}_load]
+                    }
+                }
             }
+            set line [join $words]
         }
         if {$inside && $first eq ".ends"} {
             lappend out "Vbreak ${net}_load $net dc 0 ac {vinj}"
@@ -59,7 +81,7 @@ proc broken_netlist {text subckt net input} {
         }
         lappend out $line
     }
-    if {[llength $found] != 1} { fail "$subckt has [llength $found] transistors with the gate on $net and the source on $input: $found" }
+    if {[llength $found] == 0} { fail "$subckt has no gate on $net to open[expr {$input eq "-" ? "" : " with its source on $input"}]" }
     return [join $out \n]
 }
 
@@ -68,8 +90,13 @@ proc run_case {loop net netlist path run vinj iinj} {
     global folder root env
     set data [file join $folder stab_${loop}_$run.txt]
     set deck [file join $folder stab_${loop}_$run.sp]
-    set probe "let d_re = real(v($path.$net))
-let d_im = imag(v($path.$net))
+    set driver $path.$net
+    if {[regexp {^(.*)\.[^.]+:(.+)$} $path -> parent outside]} {
+        set path [lindex [split $path :] 0]
+        set driver $parent.$outside
+    }
+    set probe "let d_re = real(v($driver))
+let d_im = imag(v($driver))
 let l_re = real(v($path.${net}_load))
 let l_im = imag(v($path.${net}_load))
 let i_re = real(i(v.$path.vbreak))

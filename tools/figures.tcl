@@ -103,6 +103,17 @@ if {[catch {
             figure out_density_pa [expr {[measure::at $freqs $densities $f0] * 1e12}]
             figure out_rms_na [expr {[measure::rms_integral $freqs $densities 10e3 20e6] * 1e9}]
         }
+        reject {
+            foreach {code mode} {1 bandpass 0 lowpass} {
+                foreach {kind unit} {iref "" supply _ua_per_v} {
+                    set table [load ${kind}_$code]
+                    set worst($kind,$mode) [measure::largest [measure::column $table frequency] [measure::column $table mag_p] 10e3 20e6]
+                    figure ${kind}_${mode}$unit $worst($kind,$mode)
+                }
+            }
+            figure iref_gain [expr {max($worst(iref,bandpass), $worst(iref,lowpass))}]
+            figure supply_gain_ua_per_v [expr {max($worst(supply,bandpass), $worst(supply,lowpass))}]
+        }
         tran_bp - tran_ap {
             set frequency [printed stimulus.txt f_stimulus]
             set table [load record.txt]
