@@ -3,16 +3,9 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools measure.tcl]
-
-proc fail {message} {
-    puts stderr "stab: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists ::env($name)]} { fail "$name is not set" }
-}
-set folder $::env(SIGNOFF_DIR)
+source [file join $root tools bench.tcl]
+namespace import bench::fail bench::read_text bench::write_text
+set folder [bench::environment]
 
 # Loop name, subcircuit, break net, input net of a common-gate loop ("-" for a
 # diode loop), path of its instance from the bench. A break net that is a port
@@ -30,59 +23,6 @@ set loops {
     out_zc   out_mirror zc   -    xdut.xout:zc
     out_gpo  out_mirror gpo  -    xdut.xout
     out_kg   out_mirror kg   -    xdut.xout
-}
-
-proc read_text {path} {
-    if {[catch {open $path} handle]} { fail "can't read $path" }
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# Copy the netlist with the loop opened at a net: a series voltage source and a
-# shunt current source for double injection. A common-gate loop opens at the
-# gate of the device whose source is the input; a diode loop opens between the
-# drains on the net and every gate and resistor end on it. Devices may come
-# split into fingers.
-proc broken_netlist {text subckt net input} {
-    set inside 0
-    set found {}
-    set out {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} { set inside [expr {[string tolower [lindex $words 1]] eq $subckt}] }
-        if {$inside && [string match x* $first] && [llength $words] > 3} {
-            set model [lsearch -inline -regexp $words {(?i)^sky130_fd_pr__}]
-            if {[regexp -nocase {__[np]fet} $model] && [lindex $words 2] eq $net
-                    && ($input eq "-" || [lindex $words 3] eq $input)} {
-                lappend found [lindex $words 0]
-                set words [lreplace $words 2 2 ${net}_load]
-            } elseif {$input eq "-" && [regexp -nocase {__res_} $model]} {
-                foreach index {1 2} {
-                    if {[lindex $words $index] eq $net} {
-                        lappend found [lindex $words 0]
-                        set words [lreplace $words $index $index ${net}_load]
-                    }
-                }
-            }
-            set line [join $words]
-        }
-        if {$inside && $first eq ".ends"} {
-            lappend out "Vbreak ${net}_load $net dc 0 ac {vinj}"
-            lappend out "Ibreak 0 $net dc 0 ac {iinj}"
-            set inside 0
-        }
-        lappend out $line
-    }
-    if {[llength $found] == 0} { fail "$subckt has no gate on $net to open[expr {$input eq "-" ? "" : " with its source on $input"}]" }
-    return [join $out \n]
 }
 
 # Write and run one AC deck, return the table it wrote
@@ -117,12 +57,7 @@ $probe
 .endc
 .end
 "
-    set log [file join $folder stab_${loop}_$run.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} { fail "ngspice failed on loop $loop ($run): see $log" }
-    set text [read_text $log]
-    if {[regexp -line {^(Error|ERROR).*$|simulation\(s\) aborted|Timestep too small} $text problem]} {
-        fail "ngspice on loop $loop ($run): $problem"
-    }
+    bench::ngspice $deck [file join $folder stab_${loop}_$run.log] "loop $loop ($run)"
     return [measure::read_table $data]
 }
 
@@ -130,7 +65,8 @@ set source [read_text $env(SIGNOFF_NETLIST)]
 foreach {loop subckt net input path} $loops {
     puts "stab: loop $loop, break at $subckt $net"
     set netlist [file join $folder netlist_$loop.spice]
-    write_text $netlist [broken_netlist $source $subckt $net $input]
+    if {[catch {bench::open_loop $source $subckt $net $input} broken]} { fail $broken }
+    write_text $netlist $broken
     set voltage [run_case $loop $net $netlist $path v 1 0]
     set current [run_case $loop $net $netlist $path i 0 1]
     set freqs [measure::column $voltage frequency]

@@ -279,6 +279,45 @@ check "missing column is refused" {
 check "frequency outside the sweep is refused" { refuses {*outside the sweep*} { measure::at {1 2 3} {1 1 1} 5 } }
 check "unknown shape is refused" { refuses {*no shape*} { measure::shape_misses notch [ideal bandstop 1] 2e6 } }
 
+puts "loop opening"
+source [file join $root tools bench.tcl]
+set mirror {.subckt block vdd vss p dp gp
+Xcg dp gp p vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5
+Xboost gp p vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5
+Xcasc dp vcp spi vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1
+Xin spi gpi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1
+Xout spo dp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1
+Xlead dp gpi vss sky130_fd_pr__res_high_po W=0.35 L=8
+.ends block
+.subckt other a dp
+Xout a dp a a sky130_fd_pr__pfet_01v8_lvt W=20 L=1
+.ends other}
+proc opened {text} {
+    set lines {}
+    foreach line [split $text \n] { lappend lines [string trim $line] }
+    return $lines
+}
+check "diode loop opens at every gate and resistor end, not at drains" {
+    set lines [opened [bench::open_loop $mirror block dp -]]
+    expr {"Xout spo dp_load vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1" in $lines
+        && "Xlead dp_load gpi vss sky130_fd_pr__res_high_po W=0.35 L=8" in $lines
+        && "Xcasc dp vcp spi vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1" in $lines
+        && "Xcg dp gp p vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5" in $lines
+        && "Xout a dp a a sky130_fd_pr__pfet_01v8_lvt W=20 L=1" in $lines
+        && [lsearch $lines "Vbreak dp_load dp *"] < [lsearch $lines ".ends block"]}
+}
+check "common-gate loop opens only at the device on its input" {
+    set lines [opened [bench::open_loop $mirror block gp p]]
+    expr {"Xcg dp gp_load p vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5" in $lines
+        && "Xboost gp p vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5" in $lines}
+}
+check "common-gate device with its ends swapped opens" {
+    set swapped [string map {"Xcg dp gp p vss" "Xcg p gp dp vss"} $mirror]
+    expr {"Xcg p gp_load dp vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5" in [opened [bench::open_loop $swapped block gp p]]}
+}
+check "a net with no gate is refused" { refuses {*no gate on spi*} { bench::open_loop $mirror block spi - } }
+check "a missing block is refused" { refuses {*no gate*} { bench::open_loop $mirror nothing dp - } }
+
 puts "bench figures from written data"
 proc figures {bench folder} {
     global root
@@ -295,25 +334,99 @@ proc fresh {name} {
     file mkdir $folder
     return $folder
 }
+# Start-up currents: bias and supply of each case and of its reference copy
+proc startup_currents {folder bias_fast bias_slow bias_edge {reference 1.0e-05}} {
+    set text ""
+    foreach case {fast slow edge} value [list $bias_fast $bias_slow $bias_edge] {
+        append text "bias_$case = $value\nbias_${case}_ref = $reference\n"
+        append text "supply_$case = -6.9e-04\nsupply_${case}_ref = -6.9e-04\n"
+    }
+    write_file [file join $folder currents.txt] $text
+}
 check "startup ratio, slow ramp worse" {
     set folder [fresh startup_slow]
-    write_file [file join $folder currents.txt] "current_fast = 1.0e-05\ncurrent_slow = 0.97e-05\ncurrent_edge = 1.01e-05\n"
+    startup_currents $folder 1.0e-05 0.97e-05 1.01e-05
     near [value_of [figures startup $folder] iref_ratio] 0.97 1e-9
 }
 check "startup ratio, EN edge worse" {
     set folder [fresh startup_edge]
-    write_file [file join $folder currents.txt] "current_fast = 1.0e-05\ncurrent_slow = 0.99e-05\ncurrent_edge = 1.03e-05\n"
+    startup_currents $folder 1.0e-05 0.99e-05 1.03e-05
     near [value_of [figures startup $folder] iref_ratio] 1.03 1e-9
 }
-check "startup with a dead core fails" {
+check "startup ratio, fast ramp worse and below one" {
+    set folder [fresh startup_fast]
+    startup_currents $folder 0.5e-05 1.0e-05 1.0e-05
+    near [value_of [figures startup $folder] iref_ratio] 0.5 1e-9
+}
+check "startup with a dead core reads about zero" {
     set folder [fresh startup_dead]
-    write_file [file join $folder currents.txt] "current_fast = 1.0e-10\ncurrent_slow = 1.0e-10\ncurrent_edge = 1.0e-10\n"
-    refuses {*under half its design value*} { figures startup $folder }
+    startup_currents $folder 1.0e-05 1.0e-05 1.0e-10
+    near [value_of [figures startup $folder] iref_ratio] 1.0e-5 1e-9
+}
+check "startup with a dead reference copy fails" {
+    set folder [fresh startup_dead_reference]
+    startup_currents $folder 1.0e-05 1.0e-05 1.0e-05 1.0e-10
+    refuses {*did not start*} { figures startup $folder }
 }
 check "startup with a garbled current fails" {
     set folder [fresh startup_garbled]
-    write_file [file join $folder currents.txt] "current_fast = 1.0e-05\ncurrent_slow = x\ncurrent_edge = 1.0e-05\n"
-    refuses {*no current_slow*} { figures startup $folder }
+    startup_currents $folder 1.0e-05 x 1.0e-05
+    refuses {*no bias_slow*} { figures startup $folder }
+}
+check "startup without its currents fails" {
+    set folder [fresh startup_missing]
+    refuses {*no data file*} { figures startup $folder }
+}
+# Rejection sweeps: bandpass is code 1, lowpass code 0
+proc reject_data {folder iref_bp iref_lp supply_bp supply_lp} {
+    foreach {name value} [list iref_1 $iref_bp iref_0 $iref_lp supply_1 $supply_bp supply_0 $supply_lp] {
+        set text " frequency mag_p\n"
+        foreach f {1e4 1e5 1e6 2e7 3e7} scale {0.1 0.5 1.0 0.2 50.0} {
+            append text " $f [expr {$value * $scale}]\n"
+        }
+        write_file [file join $folder $name] $text
+    }
+}
+check "rejection takes the larger mode, lowpass worse" {
+    set folder [fresh reject_lowpass]
+    reject_data $folder 0.2 0.45 3.0 1.0
+    set text [figures reject $folder]
+    expr {[near [value_of $text iref_gain] 0.45 1e-9] && [near [value_of $text supply_gain_ua_per_v] 3.0 1e-9]}
+}
+check "rejection takes the larger mode, bandpass worse" {
+    set folder [fresh reject_bandpass]
+    reject_data $folder 0.45 0.2 1.0 3.0
+    set text [figures reject $folder]
+    expr {[near [value_of $text iref_gain] 0.45 1e-9] && [near [value_of $text supply_gain_ua_per_v] 3.0 1e-9]}
+}
+check "rejection without a sweep fails" {
+    set folder [fresh reject_missing]
+    reject_data $folder 0.2 0.45 3.0 1.0
+    file delete [file join $folder supply_0]
+    refuses {*no data file*} { figures reject $folder }
+}
+# Bandpass sweep peaking at 2 MHz and a white output noise density
+proc noise_data {folder density} {
+    set text " frequency mag_p\n"
+    foreach f {1e5 1e6 1.9e6 2e6 2.1e6 4e6 4e7} m {0.05 0.5 0.95 1.0 0.95 0.5 0.05} { append text " $f $m\n" }
+    write_file [file join $folder bandpass.txt] $text
+    set text " frequency density\n"
+    foreach f {1e3 1e4 1e6 2e7 3e7} { append text " $f $density\n" }
+    write_file [file join $folder noise.txt] $text
+}
+check "noise of 100 pA/rtHz white over 10 kHz to 20 MHz" {
+    set folder [fresh noise_white]
+    noise_data $folder 100e-12
+    set text [figures noise $folder]
+    set rms [expr {100e-12 * sqrt(20e6 - 10e3)}]
+    expr {[near [value_of $text out_rms_na] [expr {$rms * 1e9}] 1e-3]
+        && [near [value_of $text out_density_pa] 100 1e-6]
+        && [near [value_of $text dynamic_range_db] [expr {20 * log10(15e-6 / sqrt(2) / $rms)}] 1e-3]}
+}
+check "noise twice as dense loses 6 dB of range" {
+    set folder [fresh noise_double]
+    noise_data $folder 200e-12
+    near [value_of [figures noise $folder] dynamic_range_db] [expr {20 * log10(15e-6 / sqrt(2) / (200e-12 * sqrt(20e6 - 10e3)))}] 1e-3
 }
 check "THD bench without its stimulus file fails" {
     set folder [fresh tran_missing]

@@ -101,7 +101,11 @@ if {[catch {
             set freqs [measure::column $table frequency]
             set densities [measure::column $table density]
             figure out_density_pa [expr {[measure::at $freqs $densities $f0] * 1e12}]
-            figure out_rms_na [expr {[measure::rms_integral $freqs $densities 10e3 20e6] * 1e9}]
+            set rms [measure::rms_integral $freqs $densities 10e3 20e6]
+            figure out_rms_na [expr {$rms * 1e9}]
+
+            # Against a full-scale sine of 15 uA peak
+            figure dynamic_range_db [measure::db [expr {15e-6 / sqrt(2.0) / $rms}]]
         }
         reject {
             foreach {code mode} {1 bandpass 0 lowpass} {
@@ -120,15 +124,22 @@ if {[catch {
             figure thd_pct [measure::thd [measure::column $table time] [measure::column $table out_p] $frequency]
         }
         startup {
-            foreach name {current_fast current_slow current_edge} {
-                set $name [printed currents.txt $name]
+            # Each case over its reference copy, so a dead core reads about zero
+            set bias {}
+            set supply {}
+            foreach case {fast slow edge} {
+                foreach kind {bias supply} {
+                    set current [printed currents.txt ${kind}_$case]
+                    set reference [printed currents.txt ${kind}_${case}_ref]
+                    if {$kind eq "bias" && abs($reference) < 1e-6} {
+                        error [format "figures: the reference copy of the %s case carries %.3g uA, so it did not start" $case [expr {$reference * 1e6}]]
+                    }
+                    lappend $kind [expr {$current / $reference}]
+                }
+                figure bias_${case}_ua [expr {[printed currents.txt bias_$case] * 1e6}]
             }
-            # A dead core reads leakage after both ramps, so the ratio alone can't show it
-            if {$current_fast < 5e-6} {
-                error [format "figures: the bias current after the 1 us ramp is %.3g uA, under half its design value" [expr {$current_fast * 1e6}]]
-            }
-            figure current_fast_ua [expr {$current_fast * 1e6}]
-            figure iref_ratio [measure::worst_ratio [list [expr {$current_slow / $current_fast}] [expr {$current_edge / $current_fast}]]]
+            figure iref_ratio [measure::worst_ratio $bias]
+            figure supply_ratio [measure::worst_ratio $supply]
         }
         default { error "figures: no bench $bench" }
     }
