@@ -1,13 +1,15 @@
 # risquad build, simulation and tests
 
 BLOCKS := bias_cgm cdta_diff cdta_gm in_mux out_mirror
+LAYOUTS := cdta_gm cdta_diff
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/risquad.toml
 SIM_RUN := build/signoff/risquad.sim.func/spec/func/tt
 
-.PHONY: all netlists decoder check-schematics sim test clean
+.PHONY: all netlists decoder layout layout-plots sim test clean
 
-all: netlists decoder
+all: netlists decoder layout
 
 # Netlist the leaf schematics
 netlists: $(BLOCKS:%=build/xschem/%.spice)
@@ -18,6 +20,28 @@ build/xschem/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
+# Draw the CDTA core in Magic, and netlist its schematics without wire loads for LVS
+layout: $(LAYOUTS:%=build/mag/%.mag) $(LAYOUTS:%=build/lvs/%.spice)
+
+build/mag/%.mag: layout/%.tcl
+	@mkdir -p build/mag
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null 2>&1 | tee build/mag/$*.log | grep --line-buffered '^$*:' || true
+	@test -s $@ || { tail -5 build/mag/$*.log; echo "Magic wrote no $@, see build/mag/$*.log"; exit 1; }
+
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p build/lvs build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' -o $(CURDIR)/build/lvs $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+# Picture the drawn cells for the docs
+layout-plots: layout
+	signoff extract signoff/cdta.toml $(LAYOUTS)
+	@for cell in $(LAYOUTS); do \
+	    klayout -b -r tools/plot_layout.py -rd gds=build/extracted/$$cell.gds -rd png=doc/plots/$${cell}_layout.png || exit 1; \
+	done
+
 # Synthesise the decoder to kit cells
 decoder: build/risquad_ctrl.spice
 
@@ -26,18 +50,12 @@ build/risquad_ctrl.spice: rtl/risquad_ctrl.sv synth/synth.tcl tools/json2spice.t
 	OUT=build yosys -q -l build/synth.log -c synth/synth.tcl
 	tclsh tools/json2spice.tcl build/risquad_ctrl.json $@
 
-# Check that xschem netlists each schematic to its block netlist
-check-schematics: netlists
-	@for block in $(BLOCKS); do \
-	    tclsh tools/compare_netlists.tcl blocks/$$block.cir build/xschem/$$block.spice || exit 1; \
-	done
-
 # Whole filter at typical, every select code
 sim: all
 	signoff sim $(CONFIG) func --corner tt
 	tclsh tools/report.tcl $(SIM_RUN) build/responses.png
 
-test: all check-schematics
+test: all
 	tclsh tests/run.tcl
 
 clean:

@@ -50,8 +50,10 @@ Cload_n outn 0 1p
 .ends loaded
 }
 
-# Write one deck: each case beside a reference copy that a current pulse
-# into the beta-multiplier's gate node starts by force
+# Write one deck: each case beside a reference copy that current pulses out
+# of the beta-multiplier's pfet mirror and cascode gates start by force, as the
+# start-up kick does, because at slow the nfet cascodes are still off when
+# the nfet gate alone is pulled up
 proc deck {name cases step stop read} {
     global folder env loaded
     set text "* start-up, $name\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"
@@ -66,7 +68,8 @@ proc deck {name cases step stop read} {
             lappend measures "meas tran supply_$copy find i(v$copy) at=$read"
             lappend names bias_$copy supply_$copy
         }
-        append text "Ikick_$case 0 x${case}_ref.xdut.xbias.nb pwl($kick)\n"
+        append text "Ikick_$case x${case}_ref.xdut.xbias.pg 0 pwl($kick)\n"
+        append text "Ikick_cascode_$case x${case}_ref.xdut.xbias.pcb 0 pwl($kick)\n"
     }
     append text "Ven_edge en_edge 0 pwl(0 0 10u 0 10.001u {vdd})\n"
     append text ".control\ntran $step $stop 0 $step\n[join $measures \n]\n"

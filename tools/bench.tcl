@@ -79,3 +79,59 @@ proc bench::open_loop {text subckt net input} {
     if {[llength $found] == 0} { error "$subckt has no gate on $net to open[expr {$input eq "-" ? "" : " with its source on $input"}]" }
     return [join $out \n]
 }
+
+# Write and run one AC deck of an opened loop, return the table it wrote. The
+# fixture instantiates the circuit and opens a .control block.
+proc bench::run_loop_case {loop net netlist path fixture folder run vinj iinj} {
+    set data [file join $folder stab_${loop}_$run.txt]
+    set deck [file join $folder stab_${loop}_$run.sp]
+    set driver $path.$net
+    if {[regexp {^(.*)\.[^.]+:(.+)$} $path -> parent outside]} {
+        set path [lindex [split $path :] 0]
+        set driver $parent.$outside
+    }
+    write_text $deck "* stab loop $loop, $run injection
+.include \"$::env(SIGNOFF_HEADER)\"
+.include \"$netlist\"
+.param vinj=$vinj iinj=$iinj
+$fixture
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1k 2g
+let d_re = real(v($driver))
+let d_im = imag(v($driver))
+let l_re = real(v($path.${net}_load))
+let l_im = imag(v($path.${net}_load))
+let i_re = real(i(v.$path.vbreak))
+let i_im = imag(i(v.$path.vbreak))
+wrdata $data d_re d_im l_re l_im i_re i_im
+.endc
+.end
+"
+    ngspice $deck [file join $folder stab_${loop}_$run.log] "loop $loop ($run)"
+    return [measure::read_table $data]
+}
+
+# Phase margin of one loop by Middlebrook's double injection: returns the
+# margin in degrees, the unity crossing in Hz and the low-frequency gain in dB
+proc bench::loop_margin {source loop subckt net input path fixture folder} {
+    set netlist [file join $folder netlist_$loop.spice]
+    if {[catch {open_loop $source $subckt $net $input} broken]} { fail $broken }
+    write_text $netlist $broken
+    set voltage [run_loop_case $loop $net $netlist $path $fixture $folder v 1 0]
+    set current [run_loop_case $loop $net $netlist $path $fixture $folder i 0 1]
+    set freqs [measure::column $voltage frequency]
+    set loop_gain {}
+    foreach dr [measure::column $voltage d_re] di [measure::column $voltage d_im] \
+            lr [measure::column $voltage l_re] li [measure::column $voltage l_im] \
+            ir [measure::column $current i_re] ii [measure::column $current i_im] {
+        # Tv = -V(driver)/V(load), Ti = I(driver)/I(load) with I(load) = -i(Vbreak)
+        set tv [measure::cmul {-1 0} [measure::cdiv [list $dr $di] [list $lr $li]]]
+        set ti [measure::cdiv [list [expr {1.0 + $ir}] $ii] [list [expr {-$ir}] [expr {-$ii}]]]
+        lappend loop_gain [measure::middlebrook $tv $ti]
+    }
+    if {[catch {measure::phase_margin $freqs $loop_gain} result]} { fail "loop $loop: $result" }
+    lassign $result margin crossing
+    lassign [lindex $loop_gain 0] re im
+    return [list $margin $crossing [measure::db [expr {hypot($re, $im)}]]]
+}

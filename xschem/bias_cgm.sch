@@ -283,12 +283,12 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 4700 -200 0 0 {name=p3 W=24 L=1 nf=4 mult=1 m
 T {mirror unit} 4750 -174 0 0 0.2 0.2 {}
 N 4720 -200 4720 -230 {lab=vdd}
 N 4720 -230 4720 -300 {lab=vdd}
-C {lab_pin.sym} 4680 -200 0 0 {name=l53 lab=pg}
+C {lab_pin.sym} 4680 -200 0 0 {name=l53 lab=pgf}
 N 4720 -170 4720 -110 {lab=a3}
 C {lab_wire.sym} 4720 -140 0 0 {name=l54 lab=a3}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4700 -80 0 0 {name=pc3 W=24 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {cascode} 4750 -54 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4680 -80 0 0 {name=l55 lab=pcb}
+C {lab_pin.sym} 4680 -80 0 0 {name=l55 lab=pcbf}
 C {lab_pin.sym} 4720 -80 0 1 {name=l56 lab=vdd}
 N 4720 -50 4720 60 {lab=ib_diff}
 N 4720 60 4720 170 {lab=ib_diff}
@@ -298,12 +298,12 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 5020 -200 0 0 {name=p4 W=24 L=1 nf=4 mult=1 m
 T {mirror unit} 5070 -174 0 0 0.2 0.2 {}
 N 5040 -200 5040 -230 {lab=vdd}
 N 5040 -230 5040 -300 {lab=vdd}
-C {lab_pin.sym} 5000 -200 0 0 {name=l58 lab=pg}
+C {lab_pin.sym} 5000 -200 0 0 {name=l58 lab=pgf}
 N 5040 -170 5040 -110 {lab=a4}
 C {lab_wire.sym} 5040 -140 0 0 {name=l59 lab=a4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5020 -80 0 0 {name=pc4 W=24 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {cascode} 5070 -54 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5000 -80 0 0 {name=l60 lab=pcb}
+C {lab_pin.sym} 5000 -80 0 0 {name=l60 lab=pcbf}
 C {lab_pin.sym} 5040 -80 0 1 {name=l61 lab=vdd}
 N 5040 -50 5040 60 {lab=ib_gm}
 N 5040 60 5040 170 {lab=ib_gm}
@@ -354,12 +354,18 @@ N 280 1140 360 1140 {lab=iref}
 N 360 1140 360 1200 {lab=iref}
 N 320 1200 360 1200 {lab=iref}
 N 360 1200 360 1290 {lab=iref}
-N 360 1290 560 1290 {lab=iref}
-N 560 1290 880 1290 {lab=iref}
-N 560 1290 560 1200 {lab=iref}
-N 560 1200 580 1200 {lab=iref}
-N 880 1290 880 1200 {lab=iref}
-N 880 1200 900 1200 {lab=iref}
+N 360 1290 460 1290 {lab=iref}
+C {sky130_fd_pr/res_high_po.sym} 460 1320 0 0 {name=rif W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+T {with the copy gates,
+corner near 200 kHz} 475 1300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 1320 0 0 {name=l130 lab=vss}
+N 460 1350 560 1350 {lab=irf}
+N 560 1350 880 1350 {lab=irf}
+N 560 1350 560 1200 {lab=irf}
+N 560 1200 580 1200 {lab=irf}
+N 880 1350 880 1200 {lab=irf}
+N 880 1200 900 1200 {lab=irf}
+C {lab_wire.sym} 720 1350 0 0 {name=l131 lab=irf}
 C {sky130_fd_pr/pfet_01v8.sym} 400 920 0 1 {name=roff W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {mirror gate to vdd} 370 946 0 1 0.2 0.2 {}
 N 380 920 380 890 {lab=vdd}
@@ -377,13 +383,8 @@ N 620 950 620 1050 {lab=pr}
 N 620 860 560 860 {lab=pr}
 N 560 860 560 800 {lab=pr}
 N 560 800 580 800 {lab=pr}
-N 560 800 560 740 {lab=pr}
-N 560 740 1540 740 {lab=pr}
-N 1540 740 1860 740 {lab=pr}
-N 1860 740 2180 740 {lab=pr}
-N 1540 740 1540 800 {lab=pr}
-N 1860 740 1860 800 {lab=pr}
-N 2180 740 2180 800 {lab=pr}
+C {lab_pin.sym} 1540 800 0 0 {name=l132 lab=prf}
+C {lab_pin.sym} 1860 800 0 0 {name=l133 lab=prf}
 C {lab_wire.sym} 620 1000 0 0 {name=l69 lab=pr}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1080 0 0 {name=rs1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {enable switch} 650 1106 0 0 0.2 0.2 {}
@@ -414,10 +415,9 @@ N 940 990 880 990 {lab=pcr}
 N 880 990 880 920 {lab=pcr}
 N 880 920 900 920 {lab=pcr}
 N 940 990 1260 990 {lab=pcr}
-N 1260 990 1540 990 {lab=pcr}
-N 1540 990 1860 990 {lab=pcr}
-N 1540 990 1540 920 {lab=pcr}
-N 1860 990 1860 920 {lab=pcr}
+C {lab_pin.sym} 1260 990 0 1 {name=l136 lab=pcr}
+C {lab_pin.sym} 1540 920 0 0 {name=l134 lab=pcrf}
+C {lab_pin.sym} 1860 920 0 0 {name=l135 lab=pcrf}
 C {lab_wire.sym} 1100 990 0 0 {name=l75 lab=pcr}
 C {sky130_fd_pr/nfet_01v8.sym} 920 1080 0 0 {name=rs2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {enable switch} 970 1106 0 0 0.2 0.2 {}
@@ -476,19 +476,19 @@ N 1900 1200 1900 1230 {lab=vss}
 N 1900 1230 1900 1400 {lab=vss}
 C {lab_pin.sym} 1860 1200 0 0 {name=l87 lab=enb}
 T {vref generator} 2140 560 0 0 0.4 0.4 {}
-T {Build vref from half resistor drop and half nfet Vgs,
-which halves the res_high_po process spread at the pin.} 2140 610 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 800 0 0 {name=q3 W=48 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {no cascode, vref leaves
-too little room} 2250 826 0 0 0.2 0.2 {}
+T {Feed vref from a constant-gm unit, never from iref, and filter it
+well below f0, because vref reaches node X through gm.} 2140 610 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 800 0 0 {name=q3 W=24 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {constant-gm unit, no cascode,
+vref leaves too little room} 2250 826 0 0 0.2 0.2 {}
 N 2220 800 2220 770 {lab=vdd}
 N 2220 770 2220 700 {lab=vdd}
-N 2220 830 2220 880 {lab=vref}
-N 2220 880 2220 910 {lab=vref}
-N 2220 880 2460 880 {lab=vref}
-N 2460 880 2460 910 {lab=vref}
-N 2460 880 2560 880 {lab=vref}
-C {lab_pin.sym} 2560 880 0 1 {name=l88 lab=vref}
+C {lab_pin.sym} 2180 800 0 0 {name=l127 lab=pgf}
+N 2220 830 2220 880 {lab=vraw}
+N 2220 880 2220 910 {lab=vraw}
+N 2220 880 2380 880 {lab=vraw}
+N 2380 880 2380 910 {lab=vraw}
+C {lab_wire.sym} 2300 880 0 0 {name=l128 lab=vraw}
 C {sky130_fd_pr/res_high_po.sym} 2220 940 0 0 {name=rv1 W=1 L=56 model=res_high_po spiceprefix=X mult=1}
 T {resistor half of vref} 2235 966 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2200 940 0 0 {name=l89 lab=vss}
@@ -507,9 +507,19 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 1200 0 0 {name=dv W=5.4 L=2 nf=1 mult=1 
 T {Vgs half of vref} 2250 1226 0 0 0.2 0.2 {}
 N 2220 1200 2220 1230 {lab=vss}
 N 2220 1230 2220 1400 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 940 0 0 {name=cv W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {filters resistor noise} 2475 986 0 0 0.2 0.2 {}
-N 2460 970 2460 1400 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2380 940 0 0 {name=rf W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
+T {about 360 kOhm,
+corner under
+200 kHz at fast} 2395 900 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2360 940 0 0 {name=l129 lab=vss}
+N 2380 970 2380 1000 {lab=vref}
+N 2380 1000 2460 1000 {lab=vref}
+N 2460 1000 2460 1030 {lab=vref}
+N 2460 1000 2560 1000 {lab=vref}
+C {lab_pin.sym} 2560 1000 0 1 {name=l88 lab=vref}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 1060 0 0 {name=cv W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {filter cap} 2475 1106 0 0 0.2 0.2 {}
+N 2460 1090 2460 1400 {lab=vss}
 T {estimated wire loads} 2800 640 0 0 0.4 0.4 {}
 N 2760 940 2800 940 {lab=vss}
 N 2800 940 3000 940 {lab=vss}
@@ -638,3 +648,88 @@ N 4200 1310 4200 1340 {lab=vss}
 C {capa.sym} 4400 1280 0 0 {name=Cwire_vref value=2.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} 4400 1250 0 0 {name=l126 lab=vref}
 N 4400 1310 4400 1340 {lab=vss}
+T {gate line filters} 5460 -440 0 0 0.4 0.4 {}
+T {Low-pass each output gate line to vdd, because a gate that lags
+vdd turns supply ripple into bias current ripple.} 5460 -400 0 0 0.25 0.25 {}
+N 5400 -300 5580 -300 {lab=vdd}
+N 5580 -300 5880 -300 {lab=vdd}
+N 5880 -300 6180 -300 {lab=vdd}
+N 6180 -300 6480 -300 {lab=vdd}
+C {lab_pin.sym} 5400 -300 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} 5500 -140 0 0 {name=l138 lab=pg}
+N 5500 -140 5500 -110 {lab=pg}
+C {sky130_fd_pr/res_high_po.sym} 5500 -80 0 0 {name=rpgf W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+T {about 180 kOhm} 5515 -100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5480 -80 0 0 {name=l139 lab=vss}
+N 5500 -50 5500 60 {lab=pgf}
+N 5500 60 5540 60 {lab=pgf}
+C {lab_wire.sym} 5500 0 0 0 {name=l140 lab=pgf}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 60 0 0 {name=cpgf W=20 L=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {gate cap to vdd} 5530 120 0 0 0.2 0.2 {}
+N 5580 30 5580 -300 {lab=vdd}
+C {lab_pin.sym} 5580 60 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 5580 90 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} 5800 -140 0 0 {name=l143 lab=pcb}
+N 5800 -140 5800 -110 {lab=pcb}
+C {sky130_fd_pr/res_high_po.sym} 5800 -80 0 0 {name=rpcbf W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+T {about 180 kOhm} 5815 -100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5780 -80 0 0 {name=l144 lab=vss}
+N 5800 -50 5800 60 {lab=pcbf}
+N 5800 60 5840 60 {lab=pcbf}
+C {lab_wire.sym} 5800 0 0 0 {name=l145 lab=pcbf}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5860 60 0 0 {name=cpcbf W=20 L=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {gate cap to vdd} 5830 120 0 0 0.2 0.2 {}
+N 5880 30 5880 -300 {lab=vdd}
+C {lab_pin.sym} 5880 60 0 1 {name=l146 lab=vdd}
+C {lab_pin.sym} 5880 90 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 6100 -140 0 0 {name=l148 lab=pr}
+N 6100 -140 6100 -110 {lab=pr}
+C {sky130_fd_pr/res_high_po.sym} 6100 -80 0 0 {name=rprf W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+T {about 180 kOhm} 6115 -100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6080 -80 0 0 {name=l149 lab=vss}
+N 6100 -50 6100 60 {lab=prf}
+N 6100 60 6140 60 {lab=prf}
+C {lab_wire.sym} 6100 0 0 0 {name=l150 lab=prf}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6160 60 0 0 {name=cprf W=20 L=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {gate cap to vdd} 6130 120 0 0 0.2 0.2 {}
+N 6180 30 6180 -300 {lab=vdd}
+C {lab_pin.sym} 6180 60 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 6180 90 0 1 {name=l152 lab=vdd}
+C {lab_pin.sym} 6400 -140 0 0 {name=l153 lab=pcr}
+N 6400 -140 6400 -110 {lab=pcr}
+C {sky130_fd_pr/res_high_po.sym} 6400 -80 0 0 {name=rpcrf W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+T {about 180 kOhm} 6415 -100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6380 -80 0 0 {name=l154 lab=vss}
+N 6400 -50 6400 60 {lab=pcrf}
+N 6400 60 6440 60 {lab=pcrf}
+C {lab_wire.sym} 6400 0 0 0 {name=l155 lab=pcrf}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6460 60 0 0 {name=cpcrf W=20 L=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {gate cap to vdd} 6430 120 0 0 0.2 0.2 {}
+N 6480 30 6480 -300 {lab=vdd}
+C {lab_pin.sym} 6480 60 0 1 {name=l156 lab=vdd}
+C {lab_pin.sym} 6480 90 0 1 {name=l157 lab=vdd}
+N 4400 1340 4600 1340 {lab=vss}
+N 4600 1340 4800 1340 {lab=vss}
+C {capa.sym} 4600 1280 0 0 {name=Cwire_vraw value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 4600 1250 0 0 {name=l158 lab=vraw}
+N 4600 1310 4600 1340 {lab=vss}
+C {capa.sym} 4800 1280 0 0 {name=Cwire_irf value=2.5f m=1 lvs_ignore=open}
+C {lab_pin.sym} 4800 1250 0 0 {name=l159 lab=irf}
+N 4800 1310 4800 1340 {lab=vss}
+N 2760 1540 2800 1540 {lab=vss}
+N 2800 1540 3000 1540 {lab=vss}
+N 3000 1540 3200 1540 {lab=vss}
+N 3200 1540 3400 1540 {lab=vss}
+C {lab_pin.sym} 2760 1540 0 0 {name=l160 lab=vss}
+C {capa.sym} 2800 1480 0 0 {name=Cwire_pgf value=2.5f m=1 lvs_ignore=open}
+C {lab_pin.sym} 2800 1450 0 0 {name=l161 lab=pgf}
+N 2800 1510 2800 1540 {lab=vss}
+C {capa.sym} 3000 1480 0 0 {name=Cwire_pcbf value=2.5f m=1 lvs_ignore=open}
+C {lab_pin.sym} 3000 1450 0 0 {name=l162 lab=pcbf}
+N 3000 1510 3000 1540 {lab=vss}
+C {capa.sym} 3200 1480 0 0 {name=Cwire_prf value=2.5f m=1 lvs_ignore=open}
+C {lab_pin.sym} 3200 1450 0 0 {name=l163 lab=prf}
+N 3200 1510 3200 1540 {lab=vss}
+C {capa.sym} 3400 1480 0 0 {name=Cwire_pcrf value=2.5f m=1 lvs_ignore=open}
+C {lab_pin.sym} 3400 1450 0 0 {name=l164 lab=pcrf}
+N 3400 1510 3400 1540 {lab=vss}

@@ -1,0 +1,441 @@
+# cdta_diff layout
+
+# Sizes as drawn in the schematic, W and L (um), and the fingers each device is split into
+proc size {name W L {fingers 1}} {
+    set ::w($name) [expr {round(200.0 * $W / $fingers) / 200.0}]
+    set ::l($name) $L
+}
+size enable        1     0.15      ;# XMenp
+size switch        0.5   0.15      ;# XMenn and the power-down switches
+size sink          4     2         ;# XMbias, XMbld, XMcps, XMsp1..3, XMsn1..3
+size load          8     1         ;# XMbdi, XMcns, XMlp, XMln
+size XMcpd         2.6   1
+size XMcnd         10    0.5   2
+size common_gate   16    0.5   2   ;# XMcgp, XMcgn
+size booster       4     0.5       ;# XMbp, XMbn
+size cascode       320   1     8   ;# XMpci, XMpco, XMqci, XMqcz, XMqcc, four two-finger units each
+size top           40    2     2   ;# XMpmi, XMpmo, XMqmi, XMqmz, XMqmc, two units each
+size copy_cascode  30    0.5   2   ;# XMnci, XMncz, XMncc, two units each
+size copy          60    2     4   ;# XMnmi, XMnmz, XMnmc, four units each
+
+# Poly resistors and MIM caps, W and L as in the schematic (um)
+size XRcn          0.69  56
+size XRpi          0.35  2
+size XRqi          0.35  2
+size XRni          0.35  1.5
+size XCcp          8     8
+size XCcn          5     5
+
+set cell cdta_diff
+set nfet sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8
+set plvt sky130_fd_pr__pfet_01v8_lvt
+
+# Trunks on metal3, left of the rows, and the nets labelled on them.
+# The p and n mirror nodes (dp, dn) are kept apart by the supplies to avoid coupling the two branches.
+set trunks {vss dp vdd dn en gp enb gn ibias pb vcp vcn cnd p n dcp z zc spi spo sqi sqz sqc gpi gqi gni}
+set labels {vdd vss en p n z zc ibias gp gn dp dn dcp}
+set x0 [expr {0.8 * [llength $trunks] + 1.2}]
+
+# Open the cell
+drc off
+snap internal
+load $cell
+
+# Convert um to Magic's 5 nm grid
+proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
+
+# Paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Paint minimum vias centred on a point
+proc via1 {x y} { rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
+proc via2 {x y} { rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
+
+# Drop a via onto a track and note how far the track must reach
+proc drop {x y {via via1}} {
+    global reach
+    $via $x $y
+    lappend reach($y) $x
+}
+
+# Make a kit device once for each set of parameters.
+# The generator names a cell by a short hash of its parameters, and where two sets share a hash
+# it paints the second device into the first cell, so every new cell is renamed at once.
+proc device {model args} {
+    global cell made
+    set key [list $model {*}$args]
+    if {![dict exists $made $key]} {
+        set name [magic::gencell_makecell sky130::$model {*}$args]
+        set unique ${cell}_[string range $model 14 end]_[dict size $made]
+        cellname rename $name $unique
+        dict set made $key $unique
+        load $cell
+    }
+    return [dict get $made $key]
+}
+
+# Place a transistor with its diffusion centred on x y.
+# Without a bottom gate contact the diffusion sits 0.155 um (nfet) or 0.18 um (pfet) below the cell origin.
+proc place {model w l nf x y} {
+    set lift [expr {[string match *pfet* $model] ? 0.18 : 0.155}]
+    set name [device $model w $w l $l nf $nf guard 0 botc 0]
+    getcell $name child 0 0 parent [um $x] [um [expr {$y + $lift}]]
+}
+
+# Start a row, with metal2 S/D tracks below the devices and gate tracks above
+proc row {ybot height gates sds} {
+    global row
+    array unset row
+    set row(sds) $sds
+    set row(gates) $gates
+    set row(y) [expr {round(($ybot + 0.15 + ([llength $sds] - 1) * 0.6 + 0.75 + $height / 2.0) * 100) / 100.0}]
+    set i 0
+    foreach net $sds {
+        set row(sd,$net) [expr {$row(y) - $height / 2.0 - 0.75 - $i * 0.6}]
+        incr i
+    }
+    set i 0
+    foreach net $gates {
+        set row(g,$net) [expr {$row(y) + $height / 2.0 + 0.95 + $i * 0.6}]
+        incr i
+    }
+    set row(bottom) $ybot
+    set row(height) $height
+    set row(top) [expr {$row(y) + $height / 2.0 + 0.95 + ([llength $gates] - 1) * 0.6 + 0.15}]
+}
+
+# Take the next device slot along the row
+proc slot {nf l} {
+    global cursor
+    set width [expr {$nf * ($l + 0.29) + 0.29}]
+    set x [expr {$cursor + $width / 2.0}]
+    set cursor [expr {$cursor + $width + 0.3}]
+    return $x
+}
+
+# Place one unit of a size from the table, gate fingers up to their track and S/D columns down to theirs
+proc unit {model size nf gate nets} {
+    global row w l
+    set x [slot $nf $l($size)]
+    set y $row(y)
+    place $model $w($size) $l($size) $nf $x $y
+    set pitch [expr {$l($size) + 0.29}]
+    set pad [expr {$y + $w($size) / 2.0 + ([string match *pfet* $model] ? 0.32 : 0.275)}]
+    for {set f 0} {$gate ne "" && $f < $nf} {incr f} {
+        set xg [expr {$x + ($f - ($nf - 1) / 2.0) * $pitch}]
+        set ty $row(g,$gate)
+        rect m1 [expr {$xg - 0.13}] [expr {$pad - 0.05}] [expr {$xg + 0.13}] [expr {$ty + 0.16}]
+        drop $xg $ty
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xc [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        set ty $row(sd,[lindex $nets $k])
+        rect m1 [expr {$xc - 0.13}] [expr {$ty - 0.16}] [expr {$xc + 0.13}] [expr {$y - $w($size) / 2.0 + 0.1}]
+        drop $xc $ty
+    }
+    return $x
+}
+
+# Place a dummy, its gate strapped to its columns on metal1 and all on the rail
+proc dummy {model size nf rail} {
+    global row w l
+    set x [unit $model $size $nf "" [lrepeat [expr {$nf + 1}] $rail]]
+    set half [expr {$nf * ($l($size) + 0.29) / 2.0 + 0.115}]
+    set top [expr {$row(y) + $w($size) / 2.0}]
+    set pad [expr {$top + ([string match *pfet* $model] ? 0.32 : 0.275)}]
+    rect m1 [expr {$x - $half}] [expr {$top - 0.3}] [expr {$x + $half}] [expr {$pad + 0.115}]
+}
+
+# Start a group of devices at x
+proc group {x} {
+    global start cursor
+    set start $x
+    set cursor [expr {$x + 1.0}]
+}
+
+# Close the group in a guard ring, tied to a track of the row at its left side
+proc ring {kind net} {
+    global row start cursor end
+    set end [expr {$cursor - 0.3}]
+    set x1 [expr {round($start * 100) / 100.0}]
+    set x2 [expr {round(($end + 1.0) * 100) / 100.0}]
+    set y1 [expr {round(($row(bottom) - 0.55) * 100) / 100.0}]
+    set y2 [expr {round(($row(top) + 0.55) * 100) / 100.0}]
+    if {$kind eq "p"} {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+    } else {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    }
+    box values [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]] \
+        [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict merge $sky130::ruleset $types \
+        {full_metal 1 viagl 100 viagr 100}]
+    rect m1 [expr {$x1 - 0.13}] [expr {$row(sd,$net) - 0.3}] [expr {$x1 + 0.13}] [expr {$row(sd,$net) + 0.3}]
+    drop $x1 $row(sd,$net)
+}
+
+# Draw the row's tracks from their trunk to their last via
+proc tracks {} {
+    global row trunk_x taps reach
+    foreach kind {sd g} {
+        foreach net [expr {$kind eq "sd" ? $row(sds) : $row(gates)}] {
+            set y $row($kind,$net)
+            set xs [lsort -real $reach($y)]
+            set x1 [expr {[lindex $xs 0] - 0.3}]
+            if {[info exists trunk_x($net)]} {
+                set x1 [expr {min($x1, $trunk_x($net) - 0.35)}]
+                lappend taps($net) $y
+            }
+            rect m2 $x1 [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
+        }
+    }
+}
+
+# Take the next slot of a given width along the row
+proc skip {width} {
+    global cursor
+    set x [expr {$cursor + $width / 2.0}]
+    set cursor [expr {$cursor + $width + 0.6}]
+    return $x
+}
+
+# Draw a well tap column between units, strapped down to a track.
+# A 40 um finger would otherwise sit more than 15 um from every tap (LU.3).
+proc tap {net} {
+    global row cursor
+    set x [expr {$cursor + 0.185}]
+    set cursor [expr {$x + 0.485}]
+    set h [expr {$row(height) - 0.4}]
+    box values [um $x] [um $row(y)] [um $x] [um $row(y)]
+    sky130::draw_contact 0 $h 0 0.08 0.17 nsd nsc li vert
+    box values [um [expr {$x - 0.085}]] [um [expr {$row(y) - $h / 2.0 + 0.1}]] \
+        [um [expr {$x + 0.085}]] [um [expr {$row(y) + $h / 2.0 - 0.1}]]
+    sky130::mcon_draw vert
+    rect m1 [expr {$x - 0.13}] [expr {$row(sd,$net) - 0.16}] [expr {$x + 0.13}] [expr {$row(y) - $h / 2.0 + 0.2}]
+    drop $x $row(sd,$net)
+}
+
+# Make a poly resistor of a size from the table, its model named by its width
+proc poly {size} {
+    global w l
+    set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w($size)]]
+    return [device $model w $w($size) l $l($size)]
+}
+
+# Place an upright poly resistor in its own ring, top end to a gate track, bottom end to an S/D track
+proc resistor {size top bottom} {
+    global row w l
+    set x [skip [expr {$w($size) + 1.3}]]
+    getcell [poly $size] child 0 0 parent [um $x] [um $row(y)]
+    set half [expr {$l($size) / 2.0 + 1.0}]
+    rect m1 [expr {$x - 0.13}] [expr {$row(y) + $half}] [expr {$x + 0.13}] [expr {$row(g,$top) + 0.16}]
+    drop $x $row(g,$top)
+    rect m1 [expr {$x - 0.13}] [expr {$row(sd,$bottom) - 0.16}] [expr {$x + 0.13}] [expr {$row(y) - $half}]
+    drop $x $row(sd,$bottom)
+}
+
+# Place a MIM cap, top plate up on metal4 to a gate track, bottom plate down on metal3 to an S/D track.
+# The generator puts the plate 0.73 um left of the cell origin.
+proc capacitor {size top bottom} {
+    global row w l
+    set x [skip [expr {$w($size) + 1.86}]]
+    set name [device sky130_fd_pr__cap_mim_m3_1 w $w($size) l $l($size)]
+    getcell $name child 0 0 parent [um $x] [um $row(y)]
+    set xt [expr {$x - 0.73}]
+    set ty $row(g,$top)
+    rect m4 [expr {$xt - 0.5}] $row(y) [expr {$xt + 0.5}] [expr {$ty + 0.3}]
+    rect m3 [expr {$xt - 0.3}] [expr {$ty - 0.3}] [expr {$xt + 0.3}] [expr {$ty + 0.3}]
+    rect via3 [expr {$xt - 0.16}] [expr {$ty - 0.16}] [expr {$xt + 0.16}] [expr {$ty + 0.16}]
+    drop $xt $ty via2
+    set by $row(sd,$bottom)
+    rect m3 [expr {$xt - 0.3}] [expr {$by - 0.3}] [expr {$xt + 0.3}] $row(y)
+    drop $xt $by via2
+}
+
+# Set out the trunk columns
+set made {}
+set i 0
+foreach net $trunks {
+    set trunk_x($net) [expr {0.6 + 0.8 * $i}]
+    incr i
+}
+
+# Place the nfet copy mirror as z c i i c z twice
+row 1.5 [expr {max($w(copy), $w(copy_cascode))}] {gni dcp vcn} {vss sni snz snc dcp z zc}
+group $x0
+dummy $nfet copy 1 vss
+set turn 0
+foreach side {z c i i c z z c i i c z} {
+    set gate [expr {$side eq "i" ? "gni" : "dcp"}]
+    unit $nfet copy 1 $gate [expr {$turn ? [list vss sn$side] : [list sn$side vss]}]
+    set turn [expr {!$turn}]
+}
+dummy $nfet copy 1 vss
+ring p vss
+
+# Place the copy cascodes as z c i i c z
+group [expr {$end + 2.6}]
+dummy $nfet copy_cascode 1 vss
+foreach side {z c i i c z} drain {z zc dcp dcp zc z} {
+    unit $nfet copy_cascode 1 vcn [list $drain sn$side]
+}
+dummy $nfet copy_cascode 1 vss
+ring p vss
+tracks
+puts "$cell: copy mirror row placed"
+
+# Place the sink units of both inputs, with the bias copies, in common centroid about the bias diode
+set height [expr {max($w(common_gate), $w(sink), $w(booster), $w(XMcnd))}]
+row [expr {$row(top) + 1.7}] $height {ibias gp p n gn cnd en enb} {vss pb ibias vcp p dp gp cnd enb vcn dcp gn dn n}
+group $x0
+dummy $nfet sink 1 vss
+set turn 0
+foreach drain {p n pb n ibias p vcp p n} {
+    unit $nfet sink 1 ibias [expr {$turn ? [list vss $drain] : [list $drain vss]}]
+    set turn [expr {!$turn}]
+}
+dummy $nfet sink 1 vss
+ring p vss
+
+# Place the common-gate inputs and boosters mirrored about the centre, then the cascode bias diode
+group [expr {$end + 2.6}]
+unit $nlvt common_gate 2 gp {p dp p}
+unit $nlvt booster 1 p {gp vss}
+unit $nlvt booster 1 n {vss gn}
+unit $nlvt common_gate 2 gn {n dn n}
+set cursor [expr {$cursor + 0.5}]
+unit $nfet XMcnd 2 cnd {vss cnd vss}
+ring p vss
+
+# Place the enable inverter's nfet and the nfet power-down switches
+group [expr {$end + 2.6}]
+unit $nfet switch 1 en {enb vss}
+foreach drain {ibias vcn gp dcp gn} { unit $nfet switch 1 enb [list $drain vss] }
+ring p vss
+tracks
+puts "$cell: input row placed"
+
+# Place the mirror lead resistors and the compensation caps.
+# The caps stand 1.5 um further apart than other slots to clear capm.11.
+set height [expr {max($l(XRpi), $l(XRqi), $l(XRni), $l(XCcp) - 2.6, $l(XCcn) - 2.6) + 5.4}]
+row [expr {$row(top) + 1.7}] $height {gpi gp gni gqi gn} {dp vss dn dcp vcn cnd}
+group $x0
+resistor XRpi gpi dp
+resistor XRqi gqi dn
+resistor XRni gni dcp
+capacitor XCcp gp vss
+set cursor [expr {$cursor + 1.5}]
+capacitor XCcn gn vss
+set cursor [expr {$cursor + 1.5}]
+
+# Lay XRcn on its side, ends down to vcn and cnd
+set x [skip [expr {$l(XRcn) + 5.5}]]
+getcell [poly XRcn] 90 child 0 0 parent [um $x] [um $row(y)]
+foreach side {-1 1} net {vcn cnd} {
+    set xe [expr {$x + $side * ($l(XRcn) / 2.0 + 1.0)}]
+    rect m1 [expr {$xe - 0.13}] [expr {$row(sd,$net) - 0.16}] [expr {$xe + 0.13}] $row(y)
+    drop $xe $row(sd,$net)
+}
+tracks
+puts "$cell: passives row placed"
+
+# Place the p mirror tops as i o o i
+set height [expr {max($w(top), $w(load), $w(XMcpd), $w(enable))}]
+row [expr {$row(top) + 2.6}] $height {gpi dp pb gqi dn vcp en} {vdd spi spo sqi sqz sqc dp gp pb vcn gn dn vcp enb}
+set bottom $row(bottom)
+group $x0
+dummy $plvt top 1 vdd
+foreach side {i o o i} turn {0 1 0 1} {
+    set gate [expr {$side eq "i" ? "gpi" : "dp"}]
+    unit $plvt top 1 $gate [expr {$turn ? [list vdd sp$side] : [list sp$side vdd]}]
+}
+dummy $plvt top 1 vdd
+ring n vdd
+
+# Place the n mirror tops as z c i i c z
+group [expr {$end + 1.8}]
+dummy $plvt top 1 vdd
+foreach side {z c i i c z} turn {0 1 0 1 0 1} {
+    set gate [expr {$side eq "i" ? "gqi" : "dn"}]
+    unit $plvt top 1 $gate [expr {$turn ? [list vdd sq$side] : [list sq$side vdd]}]
+}
+dummy $plvt top 1 vdd
+ring n vdd
+
+# Place the booster loads about the pb diode
+group [expr {$end + 1.8}]
+dummy $pfet load 1 vdd
+foreach drain {gp pb gn vcn} { unit $pfet load 1 pb [list $drain vdd] }
+dummy $pfet load 1 vdd
+ring n vdd
+
+# Place the pfet cascode bias diode, the enable inverter's pfet and the pfet power-down switches
+group [expr {$end + 1.8}]
+unit $plvt XMcpd 1 vcp {vcp vdd}
+set cursor [expr {$cursor + 0.5}]
+unit $pfet enable 1 en {enb vdd}
+foreach drain {pb vcp dp dn} { unit $pfet switch 1 en [list $drain vdd] }
+ring n vdd
+set right $end
+tracks
+puts "$cell: mirror top row placed"
+
+# Place the p cascodes as i o o i twice, with a well tap in the middle
+row [expr {$row(top) + 1.9}] $w(cascode) {vcp} {vdd spi dp spo dcp sqi dn sqz z sqc zc}
+group $x0
+dummy $plvt cascode 2 vdd
+foreach side {i o o i - i o o i} {
+    if {$side eq "-"} {
+        tap vdd
+        continue
+    }
+    set drain [expr {$side eq "i" ? "dp" : "dcp"}]
+    unit $plvt cascode 2 vcp [list sp$side $drain sp$side]
+}
+dummy $plvt cascode 2 vdd
+ring n vdd
+
+# Place the n cascodes as z c i i c z twice, with a well tap in the middle
+group [expr {$end + 1.8}]
+dummy $plvt cascode 2 vdd
+foreach side {z c i i c z - z c i i c z} {
+    if {$side eq "-"} {
+        tap vdd
+        continue
+    }
+    set drain [dict get {z z c zc i dn} $side]
+    unit $plvt cascode 2 vcp [list sq$side $drain sq$side]
+}
+dummy $plvt cascode 2 vdd
+ring n vdd
+tracks
+puts "$cell: cascode row placed"
+
+# Join the pfet groups in one well
+rect nwell [expr {$x0 - 0.4}] [expr {$bottom - 0.95}] [expr {max($right, $end) + 1.4}] [expr {$row(top) + 0.95}]
+
+# Draw the trunks, with a via to every track of their net, and label them at the foot
+foreach net $trunks {
+    set ys [lsort -real $taps($net)]
+    set x $trunk_x($net)
+    rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
+    foreach y $ys { via2 $x $y }
+    if {$net in $labels} {
+        box values [um [expr {$x - 0.2}]] [um [expr {[lindex $ys 0] - 0.3}]] \
+            [um [expr {$x + 0.2}]] [um [expr {[lindex $ys 0] + 0.3}]]
+        label $net c metal3
+    }
+}
+
+# Save the cell and its devices
+file mkdir build/mag
+cd build/mag
+writeall force $cell {*}[dict values $made]
+puts "$cell: wrote build/mag/$cell.mag"
+quit -noprompt

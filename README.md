@@ -111,7 +111,7 @@ You need these on the PATH, with the sky130A PDK at `$PDK_ROOT/sky130A`:
 | xschem | netlisting the leaf schematics |
 | ngspice | every simulation |
 | yosys (with read_slang) | synthesising the decoder |
-| tclsh with tcllib | generators, bench figures and tests |
+| tclsh with tcllib | the decoder netlist writer, bench figures and tests |
 | gnuplot | the response plot of `make sim` |
 
 `.ci/run` installs gnuplot and tcllib from Debian's packages where they are
@@ -121,12 +121,12 @@ missing.
 
 | Folder | Contents |
 |---|---|
-| `blocks/` | hand-written netlists of the leaf cells, one block a file, with the reason for each size |
-| `xschem/` | leaf schematics, written from `blocks/` by `tools/cir2sch.tcl` (`make schematics`) |
+| `xschem/` | drawn leaf schematics, one block a file, with the reason for each size beside its device; the only source of each block |
 | `spice/` | hand-written upper levels: `cdta.spice` and `risquad.spice` |
+| `layout/` | one Magic Tcl script a drawn cell (`cdta_diff.tcl`, `cdta_gm.tcl`), placing the kit's devices; `make layout` builds them |
 | `rtl/`, `synth/` | the select decoder and its Yosys script |
 | `benches/` | ngspice testbenches and the loop-gain command bench |
-| `tools/` | schematic and netlist generators, bench figures (`measure.tcl`, `figures.tcl`) |
+| `tools/` | the decoder netlist writer (`json2spice.tcl`), bench helpers and figures (`bench.tcl`, `measure.tcl`, `figures.tcl`), the response plot |
 | `tests/` | measurement tests; `tests/cases/` holds ideal responses written by `make_ideal.tcl` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | design review, design notes and plots |
