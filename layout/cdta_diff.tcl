@@ -14,7 +14,7 @@ size XMcnd         10    0.5   2
 size common_gate   16    0.5   2   ;# XMcgp, XMcgn
 size booster       4     0.5       ;# XMbp, XMbn
 size cascode       320   1     8   ;# XMpci, XMpco, XMqci, XMqcz, XMqcc, four two-finger units each
-size top           40    2     2   ;# XMpmi, XMpmo, XMqmi, XMqmz, XMqmc, two units each
+size top           28    1.4   2   ;# XMpmi, XMpmo, XMqmi, XMqmz, XMqmc, two units each
 size copy_cascode  30    0.5   2   ;# XMnci, XMncz, XMncc, two units each
 size copy          60    2     4   ;# XMnmi, XMnmz, XMnmc, four units each
 
