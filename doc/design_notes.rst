@@ -97,3 +97,174 @@ crossing (``signoff sim signoff/risquad.toml func --corner fast --at vdd=1.62``)
 reads cases_ok = 7: highpass is -1.11 dB and all-pass -1.02 dB near 10·f0,
 while f0, Q (1.003) and the loop margins hold. The crossing stands in
 ``signoff/pending`` until the structure is changed.
+
+Drawn schematics replaced the written ones
+------------------------------------------
+
+The first cut's leaf schematics were written by a program from SPICE
+netlists, with every device joined by net labels only. Each leaf is now
+drawn and wired in xschem, and the writer and the netlists it read were
+deleted. Before that, the xschem netlist of each drawn schematic was compared
+once with the netlist of the written one by a device, size and net
+comparison script (deleted with the writer): bias_cgm, in_mux and cdta_gm
+when each was drawn, cdta_diff (52 devices) and out_mirror (36 devices) in
+the last pass. All five matched. Every change since then (the vref unit and
+gate-line filters of bias_cgm, the gate resistors and branch mirrors of
+cdta_diff) is made in the drawn schematic only.
+
+vref followed IREF and the supply
+---------------------------------
+
+vref was a res_high_po and diode fed from an IREF copy, with a 1.8 pF MIM
+whose corner sat near f0. IREF reached OUTP with 16 A/A at f0, the supply
+with 50 µA/V, and vref carried about two thirds of the output noise power at
+f0. vref now comes from its own constant-gm unit (q3 into rv1, rv2 and the
+diode dv) and reaches the transconductor through rf (res_high_po,
+W = 0.35 µm, L = 360 µm) and cv (MIM, 40 × 40 µm), a corner of 135 kHz at
+tt and about 163 kHz at fast, under f0/10 at every corner. IREF enters
+its copies through rif (L = 180 µm) into a filtered gate, and every bias
+output gate line of bias_cgm is low-passed to vdd through L = 180 µm of
+res_high_po and a pfet_01v8_lvt gate capacitor (W = 20 µm, L = 4 µm).
+
+On the schematic (reject at each corner, 10 kHz to 20 MHz, worst of bandpass
+and lowpass), IREF to OUTP fell to 0.062 A/A at tt, 0.061 at slow and 0.087
+at fast, which meets its 0.5 A/A row. Supply to OUTP fell to 14.5, 17.6 and
+13.7 µA/V and still misses its 5 µA/V row, peaking at 20 MHz. A split of the
+reject deck that gave each block its own supply net showed the coupling
+spread over the CDTA, out_mirror (11.2 µA/V peak, 4.1 at 10 kHz), in_mux
+(7.7 µA/V peak in lowpass) and bias_cgm (11.2 µA/V), so no single filter
+removes it. The noise bench at tt (schematic) then gave 39.2 pA/√Hz at f0 and
+126.8 nA integrated from 10 kHz to 20 MHz, a dynamic range of 38.4 dB against
+a 15 µA peak sine (73 pA/√Hz, 161 nA and 36 dB before).
+
+The p-branch diode loop had 37° of margin
+-----------------------------------------
+
+stab, broken at the gate of each cascode-mirror diode that closes through a
+gate resistor or a cascode, gave 37° at dp in cdta_diff (tt, schematic). The
+9 kΩ gate resistor Rpi (L = 8 µm) and the cascode's drain capacitance made a
+second-order loop near 100 MHz. Rpi and Rqi were cut to L = 2 µm, which gave
+dp 49.1°, 54.1° and 54.2° at tt, slow and fast (the last on the extracted
+core). The branch mirrors (Mpmi, Mpmo, Mqmi, Mqmz, Mqmc) then went from
+W = 20 µm, L = 1 µm to W = 40 µm, L = 2 µm for matching, which raised dp to
+62.7° but lowered the n-path pole: Q rose from 1.020 to 1.065 and the
+bandpass peak from +0.36 to +0.71 dB (ac_bp at tt, schematic), and on the
+extracted core to Q = 1.079 and +0.83 dB at tt and +1.03 dB at fast, where
+func failed bandpass and all-pass at f0.
+
+A lead MIM across R (30 × 30 µm, with C1 trimmed to keep C1 + C across R at
+20 pF) brought Q to 0.974 and the peak to +0.07 dB at tt, but part of the x
+copy then reached n through the capacitor: highpass read -1.7 dB at 10·f0 and
+the notch 19.8 dB at fast. It was dropped. The mirrors went to W = 28 µm,
+L = 1.4 µm, the middle of the three sizes tried (W = 24, 28 and 40 µm at
+W/L = 20): Q = 1.034, peak +0.47 dB, notch 36.7 dB and dp 55.9° at tt on the
+schematic, and Q = 1.046, peak +0.58 dB (tt) and +0.74 dB (fast), dp 56.6°
+on the extracted core.
+
+Start-up measured against a forced copy
+---------------------------------------
+
+The start-up bench divided each case by the 1 µs-ramp current and voided
+its run when that current was low, so a dead core was no catch. It now runs
+the whole filter with kit passives twice in one deck: each case, and a
+reference copy that the bench starts by force, and the figure is the ratio of
+the transconductor's bias currents. A first version kicked the reference copy
+with a current into the beta-multiplier's nfet gate alone, and at slow that
+copy stayed dead too, because the nfet cascodes were still off. The copy is
+now kicked by current pulses out of the pfet mirror gate (pg) and the pfet
+cascode gate (pcb), as the circuit's own start-up does. A dead core reads
+about 0. The planted fault startup_kick_gate draws the kick transistors'
+gates on the enable line, and bias_startup fails at slow, where the core then
+stays off (at tt and fast it starts from leakage alone).
+
+Crossings
+---------
+
+The whole filter's short benches were run once, outside CI, at the
+crossings that the specification's ranges allow, with the extracted CDTA core
+and the branch mirrors at L = 1.4 µm. The slow corner is itself the slow and
+cold crossing (ss, 1.62 V, -40 °C). For tt transistors against high and low
+passives, a tt run folder was copied and its header pointed at the kit's high
+or low resistor and capacitor parameter files before ngspice and the bench's
+figure script were run again by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - func cases_ok
+     - Least stab margin
+     - startup ratio
+     - Other figures
+   * - ss, 1.62 V, -40 °C
+     - 9
+     - 58.6° (dp)
+     - 1.000
+     - zin: 350 Ω (p) and 247 Ω (n), over the 200 Ω stretch row
+   * - ff, 1.62 V, 125 °C
+     - 7
+     - 57.6° (dp)
+     - 1.000
+     - zin: 136 Ω and 105 Ω
+   * - tt, high R and C
+     - 9
+     - 56.7° (dp)
+     - 1.000
+     - f0 1.560 MHz, Q 1.047
+   * - tt, low R and C
+     - 9
+     - 56.4° (dp)
+     - 1.000
+     - f0 2.581 MHz, Q 1.043
+
+At ff, 1.62 V, 125 °C highpass reads -1.25 dB at 23.5 MHz with its stopband
+at -26.1 dB at f0/10, and all-pass -1.02 dB near 10·f0. This case is kept as
+the row function_low_supply and stands in ``signoff/pending``.
+
+f0 over corners and temperature
+-------------------------------
+
+The untrimmed f0 follows 1/(R·C), and the four f0 spread rows stay out of
+reach. Two more designs were simulated with ac_bp at tt, slow and fast, each
+at -40, 27 and 125 °C, and then reverted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - View
+     - Typical f0
+     - Highest f0
+     - Lowest f0
+     - Q range
+   * - 1, the design as it stands
+     - extracted core
+     - 1.972 MHz
+     - 2.663 MHz (fast, -40 °C)
+     - 1.461 MHz (slow, 125 °C)
+     - 1.022 to 1.065
+   * - 2, beta-multiplier resistor rb in res_generic_po
+     - extracted core
+     - 1.992 MHz
+     - 2.741 MHz
+     - 1.423 MHz
+     - 0.997 to 1.095
+   * - 3, transconductor pair four times wider
+     - schematic
+     - 2.534 MHz
+     - 3.382 MHz
+     - 1.925 MHz
+     - 1.27 to 1.49
+
+Attempt 2 made gm independent of the filter resistor's own spread. The kit
+still lowers res_generic_po at the low resistor corner (44 against 48.2 Ω
+per square), and its temperature coefficient is larger than that of
+res_high_po, so gm rose at -40 °C where R·C already fell. It also breaks the
+rule that the beta-multiplier is built on the same res_high_po as R.
+Attempt 3 moved the pair towards weak inversion, where its gm follows the
+bias current, which rises with temperature. At tt, f0 moved by -1.0% at
+-40 °C and -2.3% at 125 °C (+2.6% and -6.4% before), but gm·R rose by 1.77
+at typical, and bringing it back
+with less current would take the tail under its 30 µA floor at slow. With
+C1 = C2, f0 = Q/(2π·R·C1), so f0 can move against R·C only as far as Q moves
+with it, and the on-chip trim of the later phase stays the fix.
