@@ -73,8 +73,8 @@ the finding, and says where that part is not built yet.
      - Three cases (1 µs ramp, 1 ms ramp, EN edge after 10 µs low), the
        worst ratio is the figure, and the bench fails when the 1 µs current
        is under half its design value.
-     - startup at every corner. The planted fault that removes the start-up
-       device is not built yet and is listed in ``signoff/pending``.
+     - startup at every corner, measured since the review of the first cut
+       against a copy started by force (finding 16).
    * - 8
      - 3% coefficient error and a 1.5% notch offset give 27.4 dB, and with
        r_x, r_z at 100·R and unmatched path poles about 24 dB.
@@ -94,8 +94,9 @@ the finding, and says where that part is not built yet.
      - A whole-circuit 1 ms start-up ramp at 1 ns steps takes about 30 min a
        corner.
      - medium
-     - startup runs bias_cgm with its loads at a maximum step that follows
-       the ramp.
+     - startup runs the whole filter at a maximum step that follows the
+       ramp (25 ns for the 1 µs ramp and the EN edge, 1 µs for the 1 ms
+       ramp), so a corner takes about a minute.
      - CI wall time, printed for each configuration by ``.ci/run``.
    * - 11
      - No bench looks at OUTN, so an OUTN with the sign of OUTP, or a dead
@@ -118,3 +119,78 @@ the finding, and says where that part is not built yet.
        15 µA peak). It reads 1.57% at tt and 2.35% at fast, a soft
        distortion rather than a cut-off, and stands in
        ``signoff/pending``.
+
+Review of the first cut
+-----------------------
+
+The first cut, every block as schematic transistors, was read as netlists,
+benches and figures, and the cases below were simulated on its sign-off
+decks at tt, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13
+     - vref hung on an IREF copy and a MIM with its corner near f0: IREF
+       reached OUTP with 16 A/A and the supply with 50 µA/V at f0, and vref
+       carried two thirds of the output noise power there.
+     - high
+     - vref from a constant-gm unit of its own through a res_high_po and MIM
+       low-pass with its corner under f0/10 at every corner. IREF sets only
+       the quiescent currents of in_mux and out_mirror.
+     - The project's rows reject_iref (at most 0.5 A/A) and reject_supply
+       (at most 5 µA/V), 10 kHz to 20 MHz in bandpass and lowpass at every
+       corner, and the noise rows. reject_supply is unmet and stands in
+       ``signoff/pending``.
+   * - 14
+     - The p-branch pfet mirror of cdta_diff closes its diode through a
+       gate resistor and a cascode with 37° of margin at tt, and no row
+       covered it.
+     - high
+     - The gate resistor was shortened and the branch mirrors resized (see
+       the design notes). Every diode loop that closes through a gate
+       resistor or a cascode has a break point in stab.
+     - The project's rows stab_dp, stab_dn, stab_dcp, stab_gm_nd,
+       stab_mux_gp, stab_mux_gn2, stab_out_zc, stab_out_gpo and stab_out_kg
+       (at least 45°) at every corner on the extracted core, and
+       cdta_stab.pm_min_deg on the CDTA alone.
+   * - 15
+     - OUTP and OUTN DC in lowpass under mismatch had a σ of about 1.5 µA,
+       10% of full scale, with no budget.
+     - high
+     - Budget of 3 µA at 3σ (1.5 µA design), cancelling pairs sized and
+       drawn as matched pairs.
+     - The project's rows offset_outp and offset_outn, every one of 30
+       fixed-seed samples at tt within ±3 µA.
+   * - 16
+     - The start-up figure voided the run of a dead core, so a removed
+       start-up was no catch.
+     - medium
+     - Each case's bias current over that of a reference copy that the
+       bench starts by force, on the whole filter with kit passives. A dead
+       core reads about 0.
+     - bias_startup and startup_supply at every corner; the planted fault
+       startup_kick_gate (kick gates on the enable line) fails bias_startup.
+   * - 17
+     - The leaf schematics were written by a program from netlists, with no
+       wire, and two sources described each block.
+     - medium
+     - Every leaf schematic drawn and wired by hand; the writer and its
+       netlists deleted after a one-time netlist comparison.
+     - ``make netlists``; the comparison is recorded in the design notes.
+   * - 18
+     - At fast, all-pass read -1.03 dB at 10·f0, and at ff, 1.62 V, 125 °C
+       highpass and all-pass lost about 1 dB near 10·f0 where diode-side
+       pfet cascodes left saturation.
+     - high
+     - Headroom for the pfet cascodes at that crossing and mirror bandwidth
+       for 10·f0 at fast.
+     - func at every corner and the project's row function_low_supply
+       (func at 1.62 V, which at fast is the crossing).
+
