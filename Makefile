@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/risquad.toml
 SIM_RUN := build/signoff/risquad.sim.func/spec/func/tt
 
-.PHONY: all netlists decoder layout layout-plots sim test clean
+.PHONY: all netlists decoder layout layout-plots sim allpass-peak test clean
 
 all: netlists decoder layout
 
@@ -54,6 +54,10 @@ build/risquad_ctrl.spice: rtl/risquad_ctrl.sv synth/synth.tcl tools/json2spice.t
 sim: all
 	signoff sim $(CONFIG) func --corner tt
 	tclsh tools/report.tcl $(SIM_RUN) build/responses.png
+
+# All-pass at 0.71 f0 and 15 uA peak at slow, where the transconductor swings most
+allpass-peak: all
+	signoff sim $(CONFIG) allpass_peak --corner slow
 
 test: all
 	tclsh tests/run.tcl

@@ -8,26 +8,7 @@ set folder [bench::environment]
 
 # Copy the top level with an ammeter between the bias block and the
 # transconductor's bias input
-set top [read_text [file join $root spice risquad.spice]]
-set count 0
-set lines {}
-foreach line [split $top \n] {
-    set words [regexp -all -inline {\S+} $line]
-    switch -glob -- [string tolower [lindex $words 0]] {
-        .include { set line ".include \"[file join $root spice [lindex $words 1]]\"" }
-        .subckt { set line [join [lreplace $words 1 1 risquad_metered]] }
-        xcdta {
-            set at [lsearch -exact $words ib_gm]
-            if {$at < 0} { fail "Xcdta in spice/risquad.spice has no ib_gm" }
-            set line [join [lreplace $words $at $at ib_gm_metered]]
-            incr count
-        }
-        .ends { lappend lines "Vmeter ib_gm ib_gm_metered 0" }
-    }
-    lappend lines $line
-}
-if {$count != 1} { fail "spice/risquad.spice has $count Xcdta lines" }
-write_text [file join $folder metered.spice] [join $lines \n]
+set metered [bench::metered_top $root $folder ib_gm]
 
 # Filter with the bench's sources and loads, bandpass selected, enable through a kit buffer
 set loaded {
@@ -55,16 +36,16 @@ Cload_n outn 0 1p
 # start-up kick does, because at slow the nfet cascodes are still off when
 # the nfet gate alone is pulled up
 proc deck {name cases step stop read} {
-    global folder env loaded
+    global folder env loaded metered
     set text "* start-up, $name\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"
-    append text ".include \"[file join $folder metered.spice]\"\n$loaded\n"
+    append text ".include \"$metered\"\n$loaded\n"
     set measures {}
     set names {}
     foreach {case supply enable kick} $cases {
         foreach copy [list $case ${case}_ref] {
             append text "V$copy supply_$copy 0 pwl($supply)\n"
             append text "X$copy supply_$copy $enable loaded\n"
-            lappend measures "meas tran bias_$copy find i(v.x$copy.xdut.vmeter) at=$read"
+            lappend measures "meas tran bias_$copy find i(v.x$copy.xdut.vmeter_ib_gm) at=$read"
             lappend measures "meas tran supply_$copy find i(v$copy) at=$read"
             lappend names bias_$copy supply_$copy
         }

@@ -268,3 +268,27 @@ at typical, and bringing it back
 with less current would take the tail under its 30 µA floor at slow. With
 C1 = C2, f0 = Q/(2π·R·C1), so f0 can move against R·C only as far as Q moves
 with it, and the on-chip trim of the later phase stays the fix.
+
+All-pass peak at slow
+---------------------
+
+``make allpass-peak`` runs the filter in all-pass at slow with a 15 µA peak
+at 0.71·f0 (1.097 MHz), where the plan puts the largest swing of the
+transconductor's output, and meters that output into X. On the extracted
+core the output swings +16.6 and -16.9 µA about its mean, against a plan
+figure of 17.3 µA and a pair tail of about 38 µA at slow (six tail units of
+the transconductor's 6.4 µA bias diode current, from the startup bench at
+slow). The pair is therefore never steered fully to one side. The record
+still shows 1.69% THD at the transconductor's output and 2.40% at OUTP, more
+than the 1.11% that tran_ap gives at f0 at slow, so the distortion row of
+the all-pass case is not covered by its f0 test alone. No row judges this
+record.
+
+Whole-filter start-up on a 1 ms ramp
+------------------------------------
+
+The plan kept the whole-filter start-up on a 1 ms supply ramp as a make
+target, because a whole circuit at 1 ns steps would take half an hour a
+corner. The startup bench now runs that case in CI at every corner, with the
+whole filter, its kit passives and loads, at 1 µs steps, and a corner takes
+about a minute. No separate make target is kept.

@@ -87,9 +87,8 @@ the finding, and says where that part is not built yet.
        0.71·f0, 17.3 µA at a 15 µA input, on a tail of about 39 µA at slow.
      - low
      - Every class-A current is sized on the peaks at slow.
-     - The recorded all-pass transient at slow at 0.71·f0 is not built yet
-       and is listed in ``signoff/pending``. tran_ap drives all-pass at f0
-       with 15 µA at every corner.
+     - ``make allpass-peak``, recorded in the design notes. tran_ap drives
+       all-pass at f0 with 15 µA at every corner.
    * - 10
      - A whole-circuit 1 ms start-up ramp at 1 ns steps takes about 30 min a
        corner.

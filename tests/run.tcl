@@ -246,6 +246,22 @@ check "worst ratio below one" { near [measure::worst_ratio {1.001 0.97 1.02}] 0.
 check "largest in range, rising" { near [measure::largest {1 2 3 4} {5 7 9 11} 2 3] 9 1e-12 }
 check "largest in range, falling" { near [measure::largest {1 2 3 4} {11 9 7 5} 2 3] 9 1e-12 }
 check "no point in range is refused" { refuses {*no point*} { measure::largest {1 2} {3 4} 5 6 } }
+check "peaks of an offset sine" {
+    set values {}
+    for {set i 0} {$i < 400} {incr i} { lappend values [expr {3.0 + 2.0 * sin(2 * acos(-1) * $i / 400.0)}] }
+    lassign [measure::peaks $values] above below
+    expr {[near $above 2.0 1e-3] && [near $below 2.0 1e-3]}
+}
+check "peaks above and below, taller above" {
+    lassign [measure::peaks {0 0 0 4}] above below
+    expr {[near $above 3.0 1e-12] && [near $below 1.0 1e-12]}
+}
+check "peaks above and below, taller below" {
+    lassign [measure::peaks {0 0 0 -4}] above below
+    expr {[near $above 1.0 1e-12] && [near $below 3.0 1e-12]}
+}
+check "peaks of an empty record are refused" { refuses {*record of 0*} { measure::peaks {} } }
+check "peaks of a garbled record are refused" { refuses {*not a number*} { measure::peaks {1 x 3} } }
 
 puts "noise integral"
 check "white density over a band" {

@@ -30,6 +30,38 @@ proc bench::environment {} {
     return $::env(SIGNOFF_DIR)
 }
 
+# Copy the top level as risquad_metered, with an ammeter Vmeter_PORT in series
+# with each listed port of the CDTA instance
+proc bench::metered_top {root folder ports} {
+    set top [read_text [file join $root spice risquad.spice]]
+    set count 0
+    set lines {}
+    foreach line [split $top \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .include { set line ".include \"[file join $root spice [lindex $words 1]]\"" }
+            .subckt { set line [join [lreplace $words 1 1 risquad_metered]] }
+            xcdta {
+                foreach port $ports {
+                    set at [lsearch -exact $words $port]
+                    if {$at < 0} { fail "Xcdta in spice/risquad.spice has no $port" }
+                    set words [lreplace $words $at $at ${port}_metered]
+                }
+                set line [join $words]
+                incr count
+            }
+            .ends {
+                foreach port $ports { lappend lines "Vmeter_$port $port ${port}_metered 0" }
+            }
+        }
+        lappend lines $line
+    }
+    if {$count != 1} { fail "spice/risquad.spice has $count Xcdta lines" }
+    set path [file join $folder metered.spice]
+    write_text $path [join $lines \n]
+    return $path
+}
+
 # Run one deck in batch, failing on any ngspice error in its log
 proc bench::ngspice {deck log what} {
     if {[catch {exec ngspice -b $deck > $log 2>@1}]} { fail "ngspice failed on $what: see $log" }

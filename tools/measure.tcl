@@ -234,6 +234,19 @@ proc measure::largest {freqs values low high} {
     return $best
 }
 
+# Peaks of a record above and below its mean, both as positive numbers
+proc measure::peaks {values} {
+    if {[llength $values] < 2} { fail "a record of [llength $values] values" }
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} { fail "'$value' is not a number" }
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / [llength $values]}]
+    set sorted [lsort -real $values]
+    return [list [expr {[lindex $sorted end] - $mean}] [expr {$mean - [lindex $sorted 0]}]]
+}
+
 # Worst of several ratios, taken as the one farthest from one
 proc measure::worst_ratio {ratios} {
     if {[llength $ratios] == 0} { fail "no ratios" }
