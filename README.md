@@ -81,19 +81,24 @@ the kit's R·C.
 ## Use
 
 ```
-make sim     # build, then run the whole filter at typical in all select codes
-make test    # build, check the schematics and run the measurement tests
+make sim            # build, then run the whole filter at typical in all select codes
+make test           # build and run the measurement tests
+make allpass-peak   # record all-pass at 0.71 f0 and 15 uA peak at slow
+make layout-plots   # extract the drawn cells and picture them in doc/plots
 ```
 
 `make` alone builds everything from source: xschem netlists of the leaf cells
-in `build/xschem/` and the synthesised decoder in `build/risquad_ctrl.spice`.
+in `build/xschem/`, the Magic layouts of the CDTA core in `build/mag/` with
+their schematics netlisted for LVS in `build/lvs/`, and the synthesised
+decoder in `build/risquad_ctrl.spice`.
 `make sim` prints a table of OUTP/Iin at 10 kHz, f0/10, f0 and 10·f0 for each
 function and writes `build/responses.png`.
 
 The sign-off is the installed `signoff` command:
 
 ```
-signoff run signoff/risquad.toml
+signoff run signoff/risquad.toml   # every row of the filter, CDTA core extracted
+signoff run signoff/cdta.toml      # DRC, LVS and loop margin of the drawn core
 ```
 
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -109,6 +114,7 @@ You need these on the PATH, with the sky130A PDK at `$PDK_ROOT/sky130A`:
 |---|---|
 | signoff | sign-off of every row of the specification |
 | xschem | netlisting the leaf schematics |
+| magic, netgen, klayout | drawing, checking and extracting the CDTA core (klayout also pictures it) |
 | ngspice | every simulation |
 | yosys (with read_slang) | synthesising the decoder |
 | tclsh with tcllib | the decoder netlist writer, bench figures and tests |
