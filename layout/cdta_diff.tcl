@@ -32,11 +32,12 @@ set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 
-# Trunks on metal3, left of the rows, and the nets labelled on them.
-# The p and n mirror nodes (dp, dn) are kept apart by the supplies to avoid coupling the two branches.
-set trunks {vss dp vdd dn en gp enb gn ibias pb vcp vcn cnd p n dcp z zc spi spo sqi sqz sqc gpi gqi gni}
+# Trunk columns on metal3 left of the rows, farthest first. Nets whose rows do not overlap share a column.
+# Nets that follow vdd sit at the far left, and vss trunks part them from the signal trunks,
+# so that no signal trunk runs beside vdd, and z runs apart from zc.
+set columns {sqc|cnd sqz|p sqi|ibias spo|n spi vdd en pb vcp vss dp enb dn vss z|gp vcn zc|gn vss dcp}
 set labels {vdd vss en p n z zc ibias gp gn dp dn dcp}
-set x0 [expr {0.8 * [llength $trunks] + 1.2}]
+set x0 [expr {0.8 * [llength $columns] + 1.2}]
 
 # Open the cell
 drc off
@@ -180,20 +181,32 @@ proc ring {kind net} {
     drop $x1 $row(sd,$net)
 }
 
-# Draw the row's tracks from their trunk to their last via
+# Draw the row's tracks from their trunks to their last via.
+# A vss track named vss/N is a shield with no devices on it, drawn the whole length of the row.
 proc tracks {} {
     global row trunk_x taps reach
+    set names {}
+    set span {}
     foreach kind {sd g} {
-        foreach net [expr {$kind eq "sd" ? $row(sds) : $row(gates)}] {
-            set y $row($kind,$net)
-            set xs [lsort -real $reach($y)]
-            set x1 [expr {[lindex $xs 0] - 0.3}]
-            if {[info exists trunk_x($net)]} {
-                set x1 [expr {min($x1, $trunk_x($net) - 0.35)}]
-                lappend taps($net) $y
-            }
-            rect m2 $x1 [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
+        foreach name [expr {$kind eq "sd" ? $row(sds) : $row(gates)}] {
+            lappend names $kind $name
+            if {[info exists reach($row($kind,$name))]} { lappend span {*}$reach($row($kind,$name)) }
         }
+    }
+    set span [lsort -real $span]
+    set span [list [lindex $span 0] [lindex $span end]]
+    foreach {kind name} $names {
+        set net [lindex [split $name /] 0]
+        set y $row($kind,$name)
+        set xs [lsort -real [expr {[info exists reach($y)] ? $reach($y) : $span}]]
+        set x1 [expr {[lindex $xs 0] - 0.3}]
+        if {[info exists trunk_x($net)]} {
+            foreach x $trunk_x($net) {
+                set x1 [expr {min($x1, $x - 0.35)}]
+                lappend taps($net,$x) $y
+            }
+        }
+        rect m2 $x1 [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
     }
 }
 
@@ -261,13 +274,13 @@ proc capacitor {size top bottom} {
 # Set out the trunk columns
 set made {}
 set i 0
-foreach net $trunks {
-    set trunk_x($net) [expr {0.6 + 0.8 * $i}]
+foreach column $columns {
+    foreach net [split $column |] { lappend trunk_x($net) [expr {0.6 + 0.8 * $i}] }
     incr i
 }
 
 # Place the nfet copy mirror as z c i i c z twice
-row 1.5 [expr {max($w(copy), $w(copy_cascode))}] {gni dcp vcn} {vss sni snz snc dcp z zc}
+row 1.5 [expr {max($w(copy), $w(copy_cascode))}] {gni dcp vcn enb} {vss sni snz snc dcp vss/1 z vss/2 zc}
 group $x0
 dummy $nfet copy 1 vss
 set turn 0
@@ -287,68 +300,54 @@ foreach side {z c i i c z} drain {z zc dcp dcp zc z} {
 }
 dummy $nfet copy_cascode 1 vss
 ring p vss
+
+# Place the dcp power-down switch and the copy mirror lead resistor
+group [expr {$end + 2.6}]
+unit $nfet switch 1 enb {dcp vss}
+ring p vss
+set cursor [expr {$end + 1.4}]
+resistor XRni gni dcp
 tracks
 puts "$cell: copy mirror row placed"
 
-# Place the sink units of both inputs, with the bias copies, in common centroid about the bias diode
-set height [expr {max($w(common_gate), $w(sink), $w(booster), $w(XMcnd))}]
-row [expr {$row(top) + 1.7}] $height {ibias gp p n gn cnd en enb} {vss pb ibias vcp p dp gp cnd enb vcn dcp gn dn n}
+# Place the n cascodes as z c i i c z twice, with a well tap in the middle, first so that z and zc stay short
+row [expr {$row(top) + 2.6}] $w(cascode) {vcp} {vdd spi spo sqi sqz sqc vss/1 dp dcp vss/2 dn vss/3 z vss/4 zc}
+set well_bottom $row(bottom)
 group $x0
-dummy $nfet sink 1 vss
-set turn 0
-foreach drain {p n pb n ibias p vcp p n} {
-    unit $nfet sink 1 ibias [expr {$turn ? [list vss $drain] : [list $drain vss]}]
-    set turn [expr {!$turn}]
+dummy $plvt cascode 2 vdd
+foreach side {z c i i c z - z c i i c z} {
+    if {$side eq "-"} {
+        tap vdd
+        continue
+    }
+    set drain [dict get {z z c zc i dn} $side]
+    unit $plvt cascode 2 vcp [list sq$side $drain sq$side]
 }
-dummy $nfet sink 1 vss
-ring p vss
+dummy $plvt cascode 2 vdd
+ring n vdd
 
-# Place the common-gate inputs and boosters mirrored about the centre, then the cascode bias diode
-group [expr {$end + 2.6}]
-unit $nlvt common_gate 2 gp {p dp p}
-unit $nlvt booster 1 p {gp vss}
-unit $nlvt booster 1 n {vss gn}
-unit $nlvt common_gate 2 gn {n dn n}
-set cursor [expr {$cursor + 0.5}]
-unit $nfet XMcnd 2 cnd {vss cnd vss}
-ring p vss
-
-# Place the enable inverter's nfet and the nfet power-down switches
-group [expr {$end + 2.6}]
-unit $nfet switch 1 en {enb vss}
-foreach drain {ibias vcn gp dcp gn} { unit $nfet switch 1 enb [list $drain vss] }
-ring p vss
-tracks
-puts "$cell: input row placed"
-
-# Place the mirror lead resistors and the compensation caps.
-# The caps stand 1.5 um further apart than other slots to clear capm.11.
-set height [expr {max($l(XRpi), $l(XRqi), $l(XRni), $l(XCcp) - 2.6, $l(XCcn) - 2.6) + 5.4}]
-row [expr {$row(top) + 1.7}] $height {gpi gp gni gqi gn} {dp vss dn dcp vcn cnd}
-group $x0
-resistor XRpi gpi dp
-resistor XRqi gqi dn
-resistor XRni gni dcp
-capacitor XCcp gp vss
-set cursor [expr {$cursor + 1.5}]
-capacitor XCcn gn vss
-set cursor [expr {$cursor + 1.5}]
-
-# Lay XRcn on its side, ends down to vcn and cnd
-set x [skip [expr {$l(XRcn) + 5.5}]]
-getcell [poly XRcn] 90 child 0 0 parent [um $x] [um $row(y)]
-foreach side {-1 1} net {vcn cnd} {
-    set xe [expr {$x + $side * ($l(XRcn) / 2.0 + 1.0)}]
-    rect m1 [expr {$xe - 0.13}] [expr {$row(sd,$net) - 0.16}] [expr {$xe + 0.13}] $row(y)
-    drop $xe $row(sd,$net)
+# Place the p cascodes as i o o i twice, with a well tap in the middle
+group [expr {$end + 1.8}]
+dummy $plvt cascode 2 vdd
+foreach side {i o o i - i o o i} {
+    if {$side eq "-"} {
+        tap vdd
+        continue
+    }
+    set drain [expr {$side eq "i" ? "dp" : "dcp"}]
+    unit $plvt cascode 2 vcp [list sp$side $drain sp$side]
 }
+dummy $plvt cascode 2 vdd
+ring n vdd
+set cascode_right $end
+set cascode_top $row(top)
 tracks
-puts "$cell: passives row placed"
+puts "$cell: cascode row placed"
 
 # Place the p mirror tops as i o o i
 set height [expr {max($w(top), $w(load), $w(XMcpd), $w(enable))}]
-row [expr {$row(top) + 2.6}] $height {gpi dp pb gqi dn vcp en} {vdd spi spo sqi sqz sqc dp gp pb vcn gn dn vcp enb}
-set bottom $row(bottom)
+row [expr {$row(top) + 1.9}] $height {dp gpi vss/1 gqi dn vss/2 pb vcp en} \
+    {vdd spi spo sqi sqz sqc pb vcp vss/1 gp enb dp vss/2 gn vcn dn}
 group $x0
 dummy $plvt top 1 vdd
 foreach side {i o o i} turn {0 1 0 1} {
@@ -382,54 +381,82 @@ set cursor [expr {$cursor + 0.5}]
 unit $pfet enable 1 en {enb vdd}
 foreach drain {pb vcp dp dn} { unit $pfet switch 1 en [list $drain vdd] }
 ring n vdd
-set right $end
+
+# Join the pfet rows in one well
+set top_right $end
+rect nwell [expr {$x0 - 0.4}] [expr {$well_bottom - 0.95}] [expr {$cascode_right + 1.4}] [expr {$cascode_top + 0.95}]
+rect nwell [expr {$x0 - 0.4}] [expr {$cascode_top - 0.95}] [expr {$top_right + 1.4}] [expr {$row(top) + 0.95}]
+
+# Place the mirror lead resistors clear of the well
+set cursor [expr {$top_right + 3.0}]
+resistor XRpi gpi dp
+resistor XRqi gqi dn
 tracks
 puts "$cell: mirror top row placed"
 
-# Place the p cascodes as i o o i twice, with a well tap in the middle
-row [expr {$row(top) + 1.9}] $w(cascode) {vcp} {vdd spi dp spo dcp sqi dn sqz z sqc zc}
+# Place the sink units of both inputs, with the bias copies, in common centroid about the bias diode
+set height [expr {max($w(common_gate), $w(sink), $w(booster), $w(XMcnd), $l(XCcp))}]
+row [expr {$row(top) + 2.6}] $height {ibias p gp cnd gn n enb en} {vss pb vcp ibias p dp gp cnd n dn gn enb vcn}
 group $x0
-dummy $plvt cascode 2 vdd
-foreach side {i o o i - i o o i} {
-    if {$side eq "-"} {
-        tap vdd
-        continue
-    }
-    set drain [expr {$side eq "i" ? "dp" : "dcp"}]
-    unit $plvt cascode 2 vcp [list sp$side $drain sp$side]
+dummy $nfet sink 1 vss
+set turn 0
+foreach drain {p n pb n ibias p vcp p n} {
+    unit $nfet sink 1 ibias [expr {$turn ? [list vss $drain] : [list $drain vss]}]
+    set turn [expr {!$turn}]
 }
-dummy $plvt cascode 2 vdd
-ring n vdd
+dummy $nfet sink 1 vss
+ring p vss
 
-# Place the n cascodes as z c i i c z twice, with a well tap in the middle
-group [expr {$end + 1.8}]
-dummy $plvt cascode 2 vdd
-foreach side {z c i i c z - z c i i c z} {
-    if {$side eq "-"} {
-        tap vdd
-        continue
-    }
-    set drain [dict get {z z c zc i dn} $side]
-    unit $plvt cascode 2 vcp [list sq$side $drain sq$side]
-}
-dummy $plvt cascode 2 vdd
-ring n vdd
+# Place the common-gate inputs and boosters mirrored about the centre, then the cascode bias diode
+group [expr {$end + 2.6}]
+unit $nlvt common_gate 2 gp {p dp p}
+unit $nlvt booster 1 p {gp vss}
+unit $nlvt booster 1 n {vss gn}
+unit $nlvt common_gate 2 gn {n dn n}
+set cursor [expr {$cursor + 0.5}]
+unit $nfet XMcnd 2 cnd {vss cnd vss}
+ring p vss
+
+# Place the enable inverter's nfet and the nfet power-down switches
+group [expr {$end + 2.6}]
+unit $nfet switch 1 en {enb vss}
+foreach drain {ibias vcn gp gn} { unit $nfet switch 1 enb [list $drain vss] }
+ring p vss
+
+# Place the compensation caps, 1.5 um further apart than other slots to clear capm.11
+set cursor [expr {$end + 1.4}]
+capacitor XCcp gp vss
+set cursor [expr {$cursor + 1.5}]
+capacitor XCcn gn vss
 tracks
-puts "$cell: cascode row placed"
+puts "$cell: input row placed"
 
-# Join the pfet groups in one well
-rect nwell [expr {$x0 - 0.4}] [expr {$bottom - 0.95}] [expr {max($right, $end) + 1.4}] [expr {$row(top) + 0.95}]
+# Lay XRcn on its side above the input row, ends down to vcn and cnd
+row [expr {$row(top) + 1.7}] 3.0 {} {vcn cnd}
+set cursor $x0
+set x [skip [expr {$l(XRcn) + 5.5}]]
+getcell [poly XRcn] 90 child 0 0 parent [um $x] [um $row(y)]
+foreach side {-1 1} net {vcn cnd} {
+    set xe [expr {$x + $side * ($l(XRcn) / 2.0 + 1.0)}]
+    rect m1 [expr {$xe - 0.13}] [expr {$row(sd,$net) - 0.16}] [expr {$xe + 0.13}] $row(y)
+    drop $xe $row(sd,$net)
+}
+tracks
+puts "$cell: resistor row placed"
 
-# Draw the trunks, with a via to every track of their net, and label them at the foot
-foreach net $trunks {
-    set ys [lsort -real $taps($net)]
-    set x $trunk_x($net)
-    rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
-    foreach y $ys { via2 $x $y }
-    if {$net in $labels} {
-        box values [um [expr {$x - 0.2}]] [um [expr {[lindex $ys 0] - 0.3}]] \
-            [um [expr {$x + 0.2}]] [um [expr {[lindex $ys 0] + 0.3}]]
-        label $net c metal3
+# Draw the trunks, with a via to every track of their net, and label each net once at the foot
+foreach column $columns {
+    foreach net [split $column |] {
+        foreach x $trunk_x($net) {
+            set ys [lsort -real $taps($net,$x)]
+            rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
+            foreach y $ys { via2 $x $y }
+            if {$net in $labels && $x == [lindex $trunk_x($net) 0]} {
+                box values [um [expr {$x - 0.2}]] [um [expr {[lindex $ys 0] - 0.3}]] \
+                    [um [expr {$x + 0.2}]] [um [expr {[lindex $ys 0] + 0.3}]]
+                label $net c metal3
+            }
+        }
     }
 }
 

@@ -23,10 +23,11 @@ set cell cdta_gm
 set nfet sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8_lvt
 
-# Trunks on metal3, left of the rows, and the nets labelled on them
-set trunks {vss vdd ibias tail pb pcas ncas nd x fz fv z vref}
+# Trunk columns on metal3 left of the rows, farthest first. Nets whose rows do not overlap share a column.
+# vdd and the pfet bias nets sit at the far left, and vss trunks part the fold nodes, nd and x.
+set columns {vdd|ibias pcas pb vss fz ncas fv vss nd vss x tail z vref}
 set labels {vdd vss z vref x ibias tail nd}
-set x0 [expr {0.8 * [llength $trunks] + 1.2}]
+set x0 [expr {0.8 * [llength $columns] + 1.2}]
 
 # Open the cell
 drc off
@@ -170,33 +171,45 @@ proc ring {kind net} {
     drop $x1 $row(sd,$net)
 }
 
-# Draw the row's tracks from their trunk to their last via
+# Draw the row's tracks from their trunks to their last via.
+# A vss track named vss/N is a shield with no devices on it, drawn the whole length of the row.
 proc tracks {} {
     global row trunk_x taps reach
+    set names {}
+    set span {}
     foreach kind {sd g} {
-        foreach net [expr {$kind eq "sd" ? $row(sds) : $row(gates)}] {
-            set y $row($kind,$net)
-            set xs [lsort -real $reach($y)]
-            set x1 [expr {[lindex $xs 0] - 0.3}]
-            if {[info exists trunk_x($net)]} {
-                set x1 [expr {min($x1, $trunk_x($net) - 0.35)}]
-                lappend taps($net) $y
-            }
-            rect m2 $x1 [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
+        foreach name [expr {$kind eq "sd" ? $row(sds) : $row(gates)}] {
+            lappend names $kind $name
+            if {[info exists reach($row($kind,$name))]} { lappend span {*}$reach($row($kind,$name)) }
         }
+    }
+    set span [lsort -real $span]
+    set span [list [lindex $span 0] [lindex $span end]]
+    foreach {kind name} $names {
+        set net [lindex [split $name /] 0]
+        set y $row($kind,$name)
+        set xs [lsort -real [expr {[info exists reach($y)] ? $reach($y) : $span}]]
+        set x1 [expr {[lindex $xs 0] - 0.3}]
+        if {[info exists trunk_x($net)]} {
+            foreach x $trunk_x($net) {
+                set x1 [expr {min($x1, $x - 0.35)}]
+                lappend taps($net,$x) $y
+            }
+        }
+        rect m2 $x1 [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
     }
 }
 
 # Set out the trunk columns
 set made {}
 set i 0
-foreach net $trunks {
-    set trunk_x($net) [expr {0.6 + 0.8 * $i}]
+foreach column $columns {
+    foreach net [split $column |] { lappend trunk_x($net) [expr {0.6 + 0.8 * $i}] }
     incr i
 }
 
 # Place the tail units and bias copies around the bias diode
-row 1.5 [expr {max($w(tail), $w(xdi), $w(xqb), $w(xbp))}] {ibias} {vss tail ibias pb pcas}
+row 1.5 [expr {max($w(tail), $w(xdi), $w(xqb), $w(xbp))}] {ibias} {vss pb pcas ibias tail}
 group $x0
 dummy $nfet tail 2 vss
 unit $nfet xqb 2 ibias {vss pb vss}
@@ -211,7 +224,7 @@ puts "$cell: tail row placed"
 
 # Place the input pair as ABBA twice, each unit turned against its neighbour
 set height [expr {max($w(pair), $w(pull), $w(pull_cascode), $w(xbnd))}]
-row [expr {$row(top) + 1.7}] $height {z vref nd ncas} {vss tail fz fv sd sx nd x ncas}
+row [expr {$row(top) + 1.7}] $height {vref z ncas nd} {vss tail fz ncas fv sd sx nd vss/1 x}
 group $x0
 dummy $nfet pair 1 vss
 foreach side {a b b a a b b a} turn {0 1 0 1 0 1 0 1} {
@@ -247,7 +260,7 @@ puts "$cell: pair and pull mirror row placed"
 
 # Place the fold sources as ABBA around the pb diode
 set height [expr {max($w(fold_cascode), $w(fold), $w(xqd), $w(xbn), $w(xbc))}]
-row [expr {$row(top) + 2.6}] $height {pb pcas} {vdd fz fv pb ncas pcas nd x}
+row [expr {$row(top) + 2.6}] $height {pb pcas} {vdd pb pcas vss/1 fz ncas fv vss/2 nd vss/3 x}
 group $x0
 unit $pfet xbn 1 pb {vdd ncas}
 dummy $pfet fold 2 vdd
@@ -267,16 +280,19 @@ foreach source {fz fv} drain {nd x} {
 tracks
 puts "$cell: fold row placed"
 
-# Draw the trunks, with a via to every track of their net, and label them at the foot
-foreach net $trunks {
-    set ys [lsort -real $taps($net)]
-    set x $trunk_x($net)
-    rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
-    foreach y $ys { via2 $x $y }
-    if {$net in $labels} {
-        box values [um [expr {$x - 0.2}]] [um [expr {[lindex $ys 0] - 0.3}]] \
-            [um [expr {$x + 0.2}]] [um [expr {[lindex $ys 0] + 0.3}]]
-        label $net c metal3
+# Draw the trunks, with a via to every track of their net, and label each net once at the foot
+foreach column $columns {
+    foreach net [split $column |] {
+        foreach x $trunk_x($net) {
+            set ys [lsort -real $taps($net,$x)]
+            rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
+            foreach y $ys { via2 $x $y }
+            if {$net in $labels && $x == [lindex $trunk_x($net) 0]} {
+                box values [um [expr {$x - 0.2}]] [um [expr {[lindex $ys 0] - 0.3}]] \
+                    [um [expr {$x + 0.2}]] [um [expr {[lindex $ys 0] + 0.3}]]
+                label $net c metal3
+            }
+        }
     }
 }
 
