@@ -311,7 +311,7 @@ tracks
 puts "$cell: copy mirror row placed"
 
 # Place the n cascodes as z c i i c z twice, with a well tap in the middle, first so that z and zc stay short
-row [expr {$row(top) + 2.6}] $w(cascode) {vcp} {vdd spi spo sqi sqz sqc vss/1 dp dcp vss/2 dn vss/3 z vss/4 zc}
+row [expr {$row(top) + 2.6}] $w(cascode) {vcp} {vdd spi spo sqi sqz sqc dp dcp vss/1 dn vss/2 z vss/3 zc}
 set well_bottom $row(bottom)
 group $x0
 dummy $plvt cascode 2 vdd
@@ -346,7 +346,7 @@ puts "$cell: cascode row placed"
 
 # Place the p mirror tops as i o o i
 set height [expr {max($w(top), $w(load), $w(XMcpd), $w(enable))}]
-row [expr {$row(top) + 1.9}] $height {dp gpi vss/1 gqi dn vss/2 pb vcp en} \
+row [expr {$row(top) + 1.9}] $height {dp gpi gqi dn pb vcp en} \
     {vdd spi spo sqi sqz sqc pb vcp vss/1 gp enb dp vss/2 gn vcn dn}
 group $x0
 dummy $plvt top 1 vdd
@@ -396,7 +396,7 @@ puts "$cell: mirror top row placed"
 
 # Place the sink units of both inputs, with the bias copies, in common centroid about the bias diode
 set height [expr {max($w(common_gate), $w(sink), $w(booster), $w(XMcnd), $l(XCcp))}]
-row [expr {$row(top) + 2.6}] $height {ibias p gp cnd gn n enb en} {vss pb vcp ibias p dp gp cnd n dn gn enb vcn}
+row [expr {$row(top) + 2.6}] $height {ibias p gp cnd gn n enb en} {vss pb vcp dp dn ibias p gp cnd gn n enb vcn}
 group $x0
 dummy $nfet sink 1 vss
 set turn 0
