@@ -37,7 +37,7 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 # so that no signal trunk runs beside vdd, and z runs apart from zc.
 set columns {sqc|cnd sqz|p sqi|ibias spo|n spi vdd en pb vcp vss dp enb dn vss z|gp vcn zc|gn vss dcp}
 set labels {vdd vss en p n z zc ibias gp gn dp dn dcp}
-set x0 [expr {0.8 * [llength $columns] + 1.2}]
+set x0 [expr {0.65 * [llength $columns] + 1.2}]
 
 # Open the cell
 drc off
@@ -275,7 +275,7 @@ proc capacitor {size top bottom} {
 set made {}
 set i 0
 foreach column $columns {
-    foreach net [split $column |] { lappend trunk_x($net) [expr {0.6 + 0.8 * $i}] }
+    foreach net [split $column |] { lappend trunk_x($net) [expr {0.6 + 0.65 * $i}] }
     incr i
 }
 
@@ -449,11 +449,11 @@ foreach column $columns {
     foreach net [split $column |] {
         foreach x $trunk_x($net) {
             set ys [lsort -real $taps($net,$x)]
-            rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
+            rect m3 [expr {$x - 0.17}] [expr {[lindex $ys 0] - 0.36}] [expr {$x + 0.17}] [expr {[lindex $ys end] + 0.36}]
             foreach y $ys { via2 $x $y }
             if {$net in $labels && $x == [lindex $trunk_x($net) 0]} {
-                box values [um [expr {$x - 0.2}]] [um [expr {[lindex $ys 0] - 0.3}]] \
-                    [um [expr {$x + 0.2}]] [um [expr {[lindex $ys 0] + 0.3}]]
+                box values [um [expr {$x - 0.17}]] [um [expr {[lindex $ys 0] - 0.3}]] \
+                    [um [expr {$x + 0.17}]] [um [expr {[lindex $ys 0] + 0.3}]]
                 label $net c metal3
             }
         }

@@ -27,7 +27,7 @@ set pfet sky130_fd_pr__pfet_01v8_lvt
 # vdd and the pfet bias nets sit at the far left, and vss trunks part the fold nodes, nd and x.
 set columns {vdd|ibias pcas pb vss fz ncas fv vss nd vss x tail z vref}
 set labels {vdd vss z vref x ibias tail nd}
-set x0 [expr {0.8 * [llength $columns] + 1.2}]
+set x0 [expr {0.65 * [llength $columns] + 1.2}]
 
 # Open the cell
 drc off
@@ -204,7 +204,7 @@ proc tracks {} {
 set made {}
 set i 0
 foreach column $columns {
-    foreach net [split $column |] { lappend trunk_x($net) [expr {0.6 + 0.8 * $i}] }
+    foreach net [split $column |] { lappend trunk_x($net) [expr {0.6 + 0.65 * $i}] }
     incr i
 }
 
@@ -285,11 +285,11 @@ foreach column $columns {
     foreach net [split $column |] {
         foreach x $trunk_x($net) {
             set ys [lsort -real $taps($net,$x)]
-            rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
+            rect m3 [expr {$x - 0.17}] [expr {[lindex $ys 0] - 0.36}] [expr {$x + 0.17}] [expr {[lindex $ys end] + 0.36}]
             foreach y $ys { via2 $x $y }
             if {$net in $labels && $x == [lindex $trunk_x($net) 0]} {
-                box values [um [expr {$x - 0.2}]] [um [expr {[lindex $ys 0] - 0.3}]] \
-                    [um [expr {$x + 0.2}]] [um [expr {[lindex $ys 0] + 0.3}]]
+                box values [um [expr {$x - 0.17}]] [um [expr {[lindex $ys 0] - 0.3}]] \
+                    [um [expr {$x + 0.17}]] [um [expr {[lindex $ys 0] + 0.3}]]
                 label $net c metal3
             }
         }
