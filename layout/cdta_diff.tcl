@@ -33,8 +33,8 @@ set pfet sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 
 # Trunk columns on metal3 left of the rows, farthest first. Nets whose rows do not overlap share a column.
-# Nets that follow vdd sit at the far left, and vss trunks part them from the signal trunks,
-# so that no signal trunk runs beside vdd, and z runs apart from zc.
+# Every signal trunk has vss or a quiet bias net beside it, never vdd or a net that follows vdd,
+# because a few fF there couple the supply into the output.
 set columns {sqc|cnd sqz|p sqi|ibias spo|n spi vdd en pb vcp vss dp enb dn vss z|gp vcn zc|gn vss dcp}
 set labels {vdd vss en p n z zc ibias gp gn dp dn dcp}
 set x0 [expr {0.65 * [llength $columns] + 1.2}]
@@ -310,7 +310,9 @@ resistor XRni gni dcp
 tracks
 puts "$cell: copy mirror row placed"
 
-# Place the n cascodes as z c i i c z twice, with a well tap in the middle, first so that z and zc stay short
+# Place the n cascodes as z c i i c z twice, with a well tap in the middle, first so that z and zc stay short.
+# The dp track is kept beside dcp because its coupling into the copy mirror offsets that of dp to vss.
+# A vss track between them raised the supply coupling to the output.
 row [expr {$row(top) + 2.6}] $w(cascode) {vcp} {vdd spi spo sqi sqz sqc dp dcp vss/1 dn vss/2 z vss/3 zc}
 set well_bottom $row(bottom)
 group $x0
