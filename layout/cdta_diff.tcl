@@ -94,20 +94,20 @@ proc row {ybot height gates sds} {
     array unset row
     set row(sds) $sds
     set row(gates) $gates
-    set row(y) [expr {round(($ybot + 0.15 + ([llength $sds] - 1) * 0.6 + 0.75 + $height / 2.0) * 100) / 100.0}]
+    set row(y) [expr {round(($ybot + 0.15 + ([llength $sds] - 1) * 0.5 + 0.75 + $height / 2.0) * 100) / 100.0}]
     set i 0
     foreach net $sds {
-        set row(sd,$net) [expr {$row(y) - $height / 2.0 - 0.75 - $i * 0.6}]
+        set row(sd,$net) [expr {$row(y) - $height / 2.0 - 0.75 - $i * 0.5}]
         incr i
     }
     set i 0
     foreach net $gates {
-        set row(g,$net) [expr {$row(y) + $height / 2.0 + 0.95 + $i * 0.6}]
+        set row(g,$net) [expr {$row(y) + $height / 2.0 + 0.95 + $i * 0.5}]
         incr i
     }
     set row(bottom) $ybot
     set row(height) $height
-    set row(top) [expr {$row(y) + $height / 2.0 + 0.95 + ([llength $gates] - 1) * 0.6 + 0.15}]
+    set row(top) [expr {$row(y) + $height / 2.0 + 0.95 + ([llength $gates] - 1) * 0.5 + 0.15}]
 }
 
 # Take the next device slot along the row
