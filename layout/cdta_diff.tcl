@@ -310,34 +310,22 @@ resistor XRni gni dcp
 tracks
 puts "$cell: copy mirror row placed"
 
-# Place the n cascodes as z c i i c z twice, with a well tap in the middle, first so that z and zc stay short.
+# Place the cascodes of both branches in one array, the n units as z c i i c z at each end and the p units
+# as i o o i twice in the middle, so that both sets share the centre, with a well tap either side of the p units.
 # The dp track is kept beside dcp because its coupling into the copy mirror offsets that of dp to vss.
 # A vss track between them raised the supply coupling to the output.
-row [expr {$row(top) + 2.6}] $w(cascode) {vcp} {vdd spi spo sqi sqz sqc dp dcp vss/1 dn vss/2 z vss/3 zc}
+row [expr {$row(top) + 2.6}] $w(cascode) {vcp} {vdd spi spo sqi sqz sqc dn vss/1 dp dcp vss/2 z vss/3 zc}
 set well_bottom $row(bottom)
 group $x0
 dummy $plvt cascode 2 vdd
-foreach side {z c i i c z - z c i i c z} {
+foreach side {z c i i c z - pi po po pi pi po po pi - z c i i c z} {
     if {$side eq "-"} {
         tap vdd
         continue
     }
-    set drain [dict get {z z c zc i dn} $side]
-    unit $plvt cascode 2 vcp [list sq$side $drain sq$side]
-}
-dummy $plvt cascode 2 vdd
-ring n vdd
-
-# Place the p cascodes as i o o i twice, with a well tap in the middle
-group [expr {$end + 1.8}]
-dummy $plvt cascode 2 vdd
-foreach side {i o o i - i o o i} {
-    if {$side eq "-"} {
-        tap vdd
-        continue
-    }
-    set drain [expr {$side eq "i" ? "dp" : "dcp"}]
-    unit $plvt cascode 2 vcp [list sp$side $drain sp$side]
+    set drain [dict get {z z c zc i dn pi dp po dcp} $side]
+    set source [expr {[string index $side 0] eq "p" ? "s$side" : "sq$side"}]
+    unit $plvt cascode 2 vcp [list $source $drain $source]
 }
 dummy $plvt cascode 2 vdd
 ring n vdd
