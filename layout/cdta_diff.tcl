@@ -307,6 +307,11 @@ unit $nfet switch 1 enb {dcp vss}
 ring p vss
 set cursor [expr {$end + 1.4}]
 resistor XRni gni dcp
+
+# Reach the vcn gate track into the trunk field, for the foot of XRcn
+set resistor_x 6.0
+set resistor_bottom $row(g,vcn)
+drop $resistor_x $resistor_bottom
 tracks
 puts "$cell: copy mirror row placed"
 
@@ -418,21 +423,20 @@ set cursor [expr {$end + 1.4}]
 capacitor XCcp gp vss
 set cursor [expr {$cursor + 1.5}]
 capacitor XCcn gn vss
+
+# Stand XRcn upright in the trunk field, under the metal3 trunks, from the vcn gate track of the copy row
+# to the cnd gate track of the input row
+set resistor_top $row(g,cnd)
+drop $resistor_x $resistor_top
 tracks
 puts "$cell: input row placed"
-
-# Lay XRcn on its side above the input row, ends down to vcn and cnd
-row [expr {$row(top) + 1.7}] 3.0 {} {vcn cnd}
-set cursor $x0
-set x [skip [expr {$l(XRcn) + 5.5}]]
-getcell [poly XRcn] 90 child 0 0 parent [um $x] [um $row(y)]
-foreach side {-1 1} net {vcn cnd} {
-    set xe [expr {$x + $side * ($l(XRcn) / 2.0 + 1.0)}]
-    rect m1 [expr {$xe - 0.13}] [expr {$row(sd,$net) - 0.16}] [expr {$xe + 0.13}] $row(y)
-    drop $xe $row(sd,$net)
-}
-tracks
-puts "$cell: resistor row placed"
+set half [expr {$l(XRcn) / 2.0 + 1.0}]
+if {$resistor_top - $resistor_bottom < 2 * $half} { error "$cell: no room for XRcn in the trunk field ($resistor_bottom to $resistor_top)" }
+set y [expr {round(($resistor_top + $resistor_bottom) * 100) / 200.0}]
+getcell [poly XRcn] child 0 0 parent [um $resistor_x] [um $y]
+rect m1 [expr {$resistor_x - 0.13}] [expr {$y + $half}] [expr {$resistor_x + 0.13}] [expr {$resistor_top + 0.16}]
+rect m1 [expr {$resistor_x - 0.13}] [expr {$resistor_bottom - 0.16}] [expr {$resistor_x + 0.13}] [expr {$y - $half}]
+puts "$cell: XRcn placed"
 
 # Draw the trunks, with a via to every track of their net, and label each net once at the foot
 foreach column $columns {
