@@ -292,3 +292,26 @@ target, because a whole circuit at 1 ns steps would take half an hour a
 corner. The startup bench now runs that case in CI at every corner, with the
 whole filter, its kit passives and loads, at 1 µs steps, and a corner takes
 about a minute. No separate make target is kept.
+
+The drawn core coupled the supply into its signal nodes
+-------------------------------------------------------
+
+The first drawing of the CDTA core ran its metal3 trunks in netlist order,
+so p, n, z, zc and dcp lay beside vdd and beside gate lines that follow vdd.
+On the extracted core, supply to OUTP read 17.1 µA/V at tt against 13.0 on
+the schematics (reject, worst of bandpass and lowpass), and a copy of the
+reject deck with one supply source a block gave cdta_diff alone 15.5 µA/V.
+The trunks were reordered so that every signal trunk has vss or a quiet bias
+net beside it. vss tracks that only parted nets which all follow vdd were
+removed again, because they loaded dp and dn unevenly and the p and n paths
+cancel each other's coupling only while those nodes are loaded alike. For
+the same reason the dp track stays beside dcp: a vss track between them
+raised cdta_diff's share from 5.8 to 6.9 µA/V. After the change the
+extracted core reads 13.25 µA/V at tt (13.0 on the schematics), 15.6 at slow
+and 13.7 at fast, and cdta_diff's own share is 5.3 µA/V. The remaining
+coupling is in the blocks themselves and stands in ``signoff/pending``.
+
+The same pass tightened the track and trunk pitches, merged the p and n
+cascodes into one common-centroid array and put Rcn under the trunks. The
+core fell from 21,364 to 15,118 µm² (cdta_diff 10,982 and cdta_gm 4,136 µm²,
+``signoff run signoff/cdta.toml``), still above the plan's 10,000 µm².
