@@ -35,9 +35,9 @@ N 100 460 440 460 {lab=vss}
 N 440 460 780 460 {lab=vss}
 N 780 460 1120 460 {lab=vss}
 C {lab_pin.sym} 0 460 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 320 0 1 {name=Mref W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {unit sink at 10 uA,
-L=2 for ro} 90 346 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 320 0 1 {name=Mref W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit sink at 10 uA, large area
+for 0.6% sigma in the zn offset} 90 346 0 1 0.2 0.2 {}
 N 100 320 100 350 {lab=vss}
 N 100 350 100 460 {lab=vss}
 N 100 290 100 260 {lab=ibias}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 400 200 0 0 {name=l5 lab=nc}
 C {lab_pin.sym} 440 200 0 1 {name=l6 lab=vss}
 N 440 230 440 290 {lab=pbs}
 C {lab_wire.sym} 440 260 0 0 {name=l7 lab=pbs}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 320 0 0 {name=Mpbn W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 320 0 0 {name=Mpbn W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit sink} 470 346 0 0 0.2 0.2 {}
 N 440 320 440 350 {lab=vss}
 N 440 350 440 460 {lab=vss}
@@ -82,7 +82,7 @@ N 780 -140 720 -140 {lab=pc}
 N 720 -140 720 -200 {lab=pc}
 N 720 -200 740 -200 {lab=pc}
 C {lab_wire.sym} 780 0 0 0 {name=l8 lab=pc}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 320 0 0 {name=Mpcn W=4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 320 0 0 {name=Mpcn W=12 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {half unit, 5 uA} 810 346 0 0 0.2 0.2 {}
 N 780 320 780 350 {lab=vss}
 N 780 350 780 460 {lab=vss}
@@ -174,12 +174,24 @@ N 2180 130 2560 130 {lab=iin}
 C {lab_wire.sym} 2360 130 0 0 {name=l20 lab=iin}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 -200 0 1 {name=Mp1a W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror} 2550 -174 0 1 0.2 0.2 {}
-N 2560 -200 2560 -230 {lab=vdd}
-N 2560 -230 2560 -300 {lab=vdd}
+C {lab_pin.sym} 2560 -200 0 0 {name=l223 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 2560 -265 0 1 {name=Rp1a W=1 L=7 model=res_high_po spiceprefix=X mult=1}
+T {degeneration, as Rp1b} 2530 -290 0 1 0.2 0.2 {}
+N 2560 -300 2560 -295 {lab=vdd}
+N 2560 -235 2560 -230 {lab=rp1a}
+C {lab_wire.sym} 2560 -232 0 0 {name=l233 lab=rp1a}
+C {lab_pin.sym} 2580 -265 0 1 {name=l224 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -200 0 0 {name=Mp1b W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror} 2750 -174 0 0 0.2 0.2 {}
-N 2720 -200 2720 -230 {lab=vdd}
-N 2720 -230 2720 -300 {lab=vdd}
+C {lab_pin.sym} 2720 -200 0 1 {name=l225 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 2720 -265 0 0 {name=Rp1b W=1 L=7 model=res_high_po spiceprefix=X mult=1}
+T {2.7 kOhm, 27 mV: spends the
+headroom left at slow on
+less mismatch} 2750 -290 0 0 0.2 0.2 {}
+N 2720 -300 2720 -295 {lab=vdd}
+N 2720 -235 2720 -230 {lab=rp1b}
+C {lab_wire.sym} 2720 -232 0 0 {name=l234 lab=rp1b}
+C {lab_pin.sym} 2700 -265 0 0 {name=l226 lab=vss}
 N 2600 -200 2640 -200 {lab=gp}
 N 2640 -200 2680 -200 {lab=gp}
 N 2560 -170 2560 -140 {lab=p1s}
@@ -211,12 +223,14 @@ N 2560 260 2560 290 {lab=sinks}
 N 2560 260 2720 260 {lab=sinks}
 N 2720 260 2720 290 {lab=sinks}
 C {lab_wire.sym} 2640 260 0 0 {name=l28 lab=sinks}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2580 320 0 1 {name=Msink1 W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {unit sink} 2550 346 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2580 320 0 1 {name=Msink1 W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit sink, area of
+the reference} 2550 346 0 1 0.2 0.2 {}
 N 2560 320 2560 350 {lab=vss}
 N 2560 350 2560 460 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 320 0 0 {name=Msink2 W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {unit sink} 2750 346 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 320 0 0 {name=Msink2 W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit sink, area of
+the reference} 2750 346 0 0 0.2 0.2 {}
 N 2720 320 2720 350 {lab=vss}
 N 2720 350 2720 460 {lab=vss}
 N 2600 320 2680 320 {lab=ibias}
@@ -228,8 +242,13 @@ N 2980 460 3060 460 {lab=vss}
 C {lab_pin.sym} 2980 460 0 0 {name=l31 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 -200 0 0 {name=Mn2f W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror, half scale} 3090 -174 0 0 0.2 0.2 {}
-N 3060 -200 3060 -230 {lab=vdd}
-N 3060 -230 3060 -300 {lab=vdd}
+C {lab_pin.sym} 3060 -200 0 1 {name=l227 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 3060 -265 0 0 {name=Rn2f W=1 L=7 model=res_high_po spiceprefix=X mult=1}
+T {degeneration, as Rp1b} 3090 -290 0 0 0.2 0.2 {}
+N 3060 -300 3060 -295 {lab=vdd}
+N 3060 -235 3060 -230 {lab=rn2f}
+C {lab_wire.sym} 3060 -232 0 0 {name=l235 lab=rn2f}
+C {lab_pin.sym} 3040 -265 0 0 {name=l228 lab=vss}
 C {lab_pin.sym} 3020 -200 0 0 {name=l32 lab=gp}
 N 3060 -170 3060 -110 {lab=n2fs}
 C {lab_wire.sym} 3060 -140 0 0 {name=l33 lab=n2fs}
@@ -402,8 +421,13 @@ N 5220 460 5300 460 {lab=vss}
 C {lab_pin.sym} 5220 460 0 0 {name=l92 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 -200 0 0 {name=Mcxnp W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror, half scale} 5330 -174 0 0 0.2 0.2 {}
-N 5300 -200 5300 -230 {lab=vdd}
-N 5300 -230 5300 -300 {lab=vdd}
+C {lab_pin.sym} 5300 -200 0 1 {name=l229 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 5300 -265 0 0 {name=Rcxnp W=1 L=7 model=res_high_po spiceprefix=X mult=1}
+T {degeneration, as Rp1b} 5330 -290 0 0 0.2 0.2 {}
+N 5300 -300 5300 -295 {lab=vdd}
+N 5300 -235 5300 -230 {lab=rcxnp}
+C {lab_wire.sym} 5300 -232 0 0 {name=l236 lab=rcxnp}
+C {lab_pin.sym} 5280 -265 0 0 {name=l230 lab=vss}
 C {lab_pin.sym} 5260 -200 0 0 {name=l93 lab=gp}
 N 5300 -170 5300 -110 {lab=cxns}
 C {lab_wire.sym} 5300 -140 0 0 {name=l94 lab=cxns}
@@ -436,7 +460,7 @@ C {lab_pin.sym} 5260 200 0 0 {name=l104 lab=nc}
 C {lab_pin.sym} 5300 200 0 1 {name=l105 lab=vss}
 N 5300 230 5300 290 {lab=cxnm}
 C {lab_wire.sym} 5300 260 0 0 {name=l106 lab=cxnm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5280 320 0 0 {name=Mcxnn W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5280 320 0 0 {name=Mcxnn W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit DC cancel} 5330 346 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5260 320 0 0 {name=l107 lab=ibias}
 N 5300 320 5300 350 {lab=vss}
@@ -451,8 +475,13 @@ N 5900 460 6060 460 {lab=vss}
 C {lab_pin.sym} 5820 460 0 0 {name=l109 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5880 -200 0 0 {name=Mczp W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror, half scale} 5930 -174 0 0 0.2 0.2 {}
-N 5900 -200 5900 -230 {lab=vdd}
-N 5900 -230 5900 -300 {lab=vdd}
+C {lab_pin.sym} 5900 -200 0 1 {name=l231 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 5900 -265 0 0 {name=Rczp W=1 L=7 model=res_high_po spiceprefix=X mult=1}
+T {degeneration, as Rp1b} 5930 -290 0 0 0.2 0.2 {}
+N 5900 -300 5900 -295 {lab=vdd}
+N 5900 -235 5900 -230 {lab=rczp}
+C {lab_wire.sym} 5900 -232 0 0 {name=l237 lab=rczp}
+C {lab_pin.sym} 5880 -265 0 0 {name=l232 lab=vss}
 C {lab_pin.sym} 5860 -200 0 0 {name=l110 lab=gp}
 N 5900 -170 5900 -110 {lab=czs}
 C {lab_wire.sym} 5900 -140 0 0 {name=l111 lab=czs}
@@ -465,8 +494,6 @@ N 5900 0 5900 170 {lab=za}
 N 5900 0 6220 0 {lab=za}
 N 6220 0 6220 140 {lab=za}
 N 6220 140 6320 140 {lab=za}
-N 6220 140 6220 250 {lab=za}
-N 6220 250 6320 250 {lab=za}
 C {lab_wire.sym} 6060 0 0 0 {name=l114 lab=za}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5880 200 0 0 {name=Mzsc W=32 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {cascode, keeps fold loss under 0.1%} 5930 226 0 0 0.2 0.2 {}
@@ -477,21 +504,24 @@ N 5900 260 5900 290 {lab=zsm}
 N 5900 260 6060 260 {lab=zsm}
 N 6060 260 6060 290 {lab=zsm}
 C {lab_wire.sym} 5980 260 0 0 {name=l117 lab=zsm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5920 320 0 1 {name=Mzs1 W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {unit fold sink} 5890 346 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5920 320 0 1 {name=Mzs1 W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit fold sink, area
+of the reference} 5890 346 0 1 0.2 0.2 {}
 N 5900 320 5900 350 {lab=vss}
 N 5900 350 5900 460 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6040 320 0 0 {name=Mzs2 W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {unit fold sink} 6090 346 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6040 320 0 0 {name=Mzs2 W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit fold sink, area
+of the reference} 6090 346 0 0 0.2 0.2 {}
 N 6060 320 6060 350 {lab=vss}
 N 6060 350 6060 460 {lab=vss}
 N 5940 320 6020 320 {lab=ibias}
 C {lab_wire.sym} 5980 320 0 0 {name=l118 lab=ibias}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6300 -200 0 0 {name=Mzcp W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {unit DC cancel} 6350 -174 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6300 -200 0 0 {name=Mzcp W=48 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {zn DC cancel on its own
+diode, area for the offset} 6350 -174 0 0 0.2 0.2 {}
 N 6320 -200 6320 -230 {lab=vdd}
 N 6320 -230 6320 -300 {lab=vdd}
-C {lab_pin.sym} 6280 -200 0 0 {name=l119 lab=pb}
+C {lab_pin.sym} 6280 -200 0 0 {name=l119 lab=pbz}
 N 6320 -170 6320 -110 {lab=czns}
 C {lab_wire.sym} 6320 -140 0 0 {name=l120 lab=czns}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6300 -80 0 0 {name=Mzcpc W=16 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -506,22 +536,23 @@ as the nfet mirror} 6350 106 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6280 80 0 0 {name=l123 lab=ngc}
 C {lab_pin.sym} 6320 80 0 1 {name=l124 lab=vss}
 N 6320 110 6320 140 {lab=za}
-N 6320 140 6320 170 {lab=za}
-N 6320 140 6540 140 {lab=za}
-N 6540 140 6540 170 {lab=za}
+N 6220 140 6220 200 {lab=za}
+N 6220 200 6280 200 {lab=za}
+N 6320 140 6460 140 {lab=za}
+N 6460 140 6460 200 {lab=za}
+N 6460 200 6500 200 {lab=za}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 6300 200 0 0 {name=Mzcap1 W=9.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {inverted gate, sets the
-zn lag to that of gn2} 6350 270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 6280 200 0 0 {name=l125 lab=vdd}
+T {gate on za at the Vgs of gn2,
+sets the zn lag to that of gn2;
+on vss, so vdd stays out of z} 6350 270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6320 200 0 1 {name=l126 lab=vss}
+N 6320 170 6320 200 {lab=vss}
+N 6320 200 6320 230 {lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 6520 200 0 0 {name=Mzcap2 W=9.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {inverted gate, sets the
-zn lag to that of gn2} 6570 270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 6500 200 0 0 {name=l127 lab=vdd}
+T {gate on za, as Mzcap1} 6570 270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6540 200 0 1 {name=l128 lab=vss}
-N 6320 230 6320 250 {lab=za}
-N 6320 250 6540 250 {lab=za}
-N 6540 250 6540 230 {lab=za}
+N 6540 170 6540 200 {lab=vss}
+N 6540 200 6540 230 {lab=vss}
 N 6320 0 6620 0 {lab=czn}
 N 6620 0 6820 0 {lab=czn}
 N 6820 0 7020 0 {lab=czn}
@@ -649,6 +680,35 @@ T {shared x2 and xn
 dump diode} 8550 346 0 0 0.2 0.2 {}
 N 8520 320 8520 350 {lab=vss}
 N 8520 350 8520 460 {lab=vss}
+T {zn cancel bias} 8860 -440 0 0 0.4 0.4 {}
+T {The zn cancel alone sets the output offset in lowpass, so it has a large
+diode of its own and leaves the many small pb copies on a fast node.} 8860 -400 0 0 0.25 0.25 {}
+N 8860 -300 8940 -300 {lab=vdd}
+C {lab_pin.sym} 8860 -300 0 0 {name=l216 lab=vdd}
+N 8860 460 8940 460 {lab=vss}
+C {lab_pin.sym} 8860 460 0 0 {name=l217 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 8920 -200 0 0 {name=Mpbz W=48 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {diode matched to Mzcp,
+large area for 0.6% sigma} 8970 -174 0 0 0.2 0.2 {}
+N 8940 -200 8940 -230 {lab=vdd}
+N 8940 -230 8940 -300 {lab=vdd}
+N 8940 -170 8940 -140 {lab=pbz}
+N 8940 -140 8940 170 {lab=pbz}
+N 8940 -140 8880 -140 {lab=pbz}
+N 8880 -140 8880 -200 {lab=pbz}
+N 8880 -200 8900 -200 {lab=pbz}
+C {lab_wire.sym} 8940 0 0 0 {name=l218 lab=pbz}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 8920 200 0 0 {name=Mpbznc W=16 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode, as for pb} 8970 226 0 0 0.2 0.2 {}
+C {lab_pin.sym} 8900 200 0 0 {name=l219 lab=nc}
+C {lab_pin.sym} 8940 200 0 1 {name=l220 lab=vss}
+N 8940 230 8940 290 {lab=pbzs}
+C {lab_wire.sym} 8940 260 0 0 {name=l221 lab=pbzs}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 8920 320 0 0 {name=Mpbzn W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit sink} 8970 346 0 0 0.2 0.2 {}
+C {lab_pin.sym} 8900 320 0 0 {name=l222 lab=ibias}
+N 8940 320 8940 350 {lab=vss}
+N 8940 350 8940 460 {lab=vss}
 T {estimated wire loads} 0 660 0 0 0.4 0.4 {}
 N 0 860 40 860 {lab=vss}
 N 40 860 240 860 {lab=vss}
@@ -800,7 +860,7 @@ C {lab_pin.sym} 0 1460 0 0 {name=l196 lab=vss}
 C {capa.sym} 40 1400 0 0 {name=Cwire_gp value=4.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} 40 1370 0 0 {name=l197 lab=gp}
 N 40 1430 40 1460 {lab=vss}
-C {capa.sym} 240 1400 0 0 {name=Cwire_ibias value=5.5f m=1 lvs_ignore=open}
+C {capa.sym} 240 1400 0 0 {name=Cwire_ibias value=6f m=1 lvs_ignore=open}
 C {lab_pin.sym} 240 1370 0 0 {name=l198 lab=ibias}
 N 240 1430 240 1460 {lab=vss}
 C {capa.sym} 440 1400 0 0 {name=Cwire_iin value=2.5f m=1 lvs_ignore=open}
@@ -812,7 +872,7 @@ N 640 1430 640 1460 {lab=vss}
 C {capa.sym} 840 1400 0 0 {name=Cwire_n2s value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 840 1370 0 0 {name=l201 lab=n2s}
 N 840 1430 840 1460 {lab=vss}
-C {capa.sym} 1040 1400 0 0 {name=Cwire_nc value=7f m=1 lvs_ignore=open}
+C {capa.sym} 1040 1400 0 0 {name=Cwire_nc value=7.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1040 1370 0 0 {name=l202 lab=nc}
 N 1040 1430 1040 1460 {lab=vss}
 C {capa.sym} 1240 1400 0 0 {name=Cwire_ngc value=3f m=1 lvs_ignore=open}
@@ -824,7 +884,7 @@ N 1440 1430 1440 1460 {lab=vss}
 C {capa.sym} 1640 1400 0 0 {name=Cwire_p1s value=2.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1640 1370 0 0 {name=l205 lab=p1s}
 N 1640 1430 1640 1460 {lab=vss}
-C {capa.sym} 1840 1400 0 0 {name=Cwire_pb value=7.5f m=1 lvs_ignore=open}
+C {capa.sym} 1840 1400 0 0 {name=Cwire_pb value=7f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1840 1370 0 0 {name=l206 lab=pb}
 N 1840 1430 1840 1460 {lab=vss}
 C {capa.sym} 2040 1400 0 0 {name=Cwire_pbs value=2f m=1 lvs_ignore=open}
@@ -837,6 +897,10 @@ N 440 1660 640 1660 {lab=vss}
 N 640 1660 840 1660 {lab=vss}
 N 840 1660 1040 1660 {lab=vss}
 N 1040 1660 1240 1660 {lab=vss}
+N 1240 1660 1440 1660 {lab=vss}
+N 1440 1660 1640 1660 {lab=vss}
+N 1640 1660 1840 1660 {lab=vss}
+N 1840 1660 2040 1660 {lab=vss}
 C {lab_pin.sym} 0 1660 0 0 {name=l208 lab=vss}
 C {capa.sym} 40 1600 0 0 {name=Cwire_pc value=7.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} 40 1570 0 0 {name=l209 lab=pc}
@@ -853,9 +917,34 @@ N 640 1630 640 1660 {lab=vss}
 C {capa.sym} 840 1600 0 0 {name=Cwire_z value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 840 1570 0 0 {name=l213 lab=z}
 N 840 1630 840 1660 {lab=vss}
-C {capa.sym} 1040 1600 0 0 {name=Cwire_za value=4.5f m=1 lvs_ignore=open}
+C {capa.sym} 1040 1600 0 0 {name=Cwire_za value=3.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1040 1570 0 0 {name=l214 lab=za}
 N 1040 1630 1040 1660 {lab=vss}
 C {capa.sym} 1240 1600 0 0 {name=Cwire_zsm value=2.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1240 1570 0 0 {name=l215 lab=zsm}
 N 1240 1630 1240 1660 {lab=vss}
+C {capa.sym} 1440 1600 0 0 {name=Cwire_pbz value=3f m=1 lvs_ignore=open}
+C {lab_pin.sym} 1440 1570 0 0 {name=l238 lab=pbz}
+N 1440 1630 1440 1660 {lab=vss}
+C {capa.sym} 1640 1600 0 0 {name=Cwire_pbzs value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 1640 1570 0 0 {name=l239 lab=pbzs}
+N 1640 1630 1640 1660 {lab=vss}
+C {capa.sym} 1840 1600 0 0 {name=Cwire_rcxnp value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 1840 1570 0 0 {name=l240 lab=rcxnp}
+N 1840 1630 1840 1660 {lab=vss}
+C {capa.sym} 2040 1600 0 0 {name=Cwire_rczp value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 2040 1570 0 0 {name=l241 lab=rczp}
+N 2040 1630 2040 1660 {lab=vss}
+N 0 1860 40 1860 {lab=vss}
+N 40 1860 240 1860 {lab=vss}
+N 240 1860 440 1860 {lab=vss}
+C {lab_pin.sym} 0 1860 0 0 {name=l242 lab=vss}
+C {capa.sym} 40 1800 0 0 {name=Cwire_rn2f value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 40 1770 0 0 {name=l243 lab=rn2f}
+N 40 1830 40 1860 {lab=vss}
+C {capa.sym} 240 1800 0 0 {name=Cwire_rp1a value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 240 1770 0 0 {name=l244 lab=rp1a}
+N 240 1830 240 1860 {lab=vss}
+C {capa.sym} 440 1800 0 0 {name=Cwire_rp1b value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 440 1770 0 0 {name=l245 lab=rp1b}
+N 440 1830 440 1860 {lab=vss}
