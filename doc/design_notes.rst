@@ -315,3 +315,51 @@ The same pass tightened the track and trunk pitches, merged the p and n
 cascodes into one common-centroid array and put Rcn under the trunks. The
 core fell from 21,364 to 15,118 µm² (cdta_diff 10,982 and cdta_gm 4,136 µm²,
 ``signoff run signoff/cdta.toml``), still above the plan's 10,000 µm².
+
+Bandpass THD at fast crept over 1%
+----------------------------------
+
+The first whole-filter run with the drawn core read 1.03% THD in bandpass at
+fast (tran_bp, 10 µA peak at f0) against the 1% row, which the first cut had
+met at 0.87% on the schematic. Metering the CDTA's zc output and the n
+terminal in a copy of the fast run gave 0.54% on both, 0.87% at OUTN and
+1.04% at OUTP, so out_mirror added most of it. Its zc input diode ran at
+15 µA for a 5.4 µA peak, and the several hundred femtofarads on zc (the
+CDTA's wide output cascode and the mirror gates) draw a current that follows
+1/gm of the diode, which swings with the signal. Every device of out_mirror
+but its reference diode and its start-up trickle was drawn at twice its
+width, so the block runs at twice the current at the same densities: OUTP
+THD fell to 0.65% at fast and 0.29% at slow (0.66% in the metered copy; 0.75%
+at 1.5 times the current). The price is about 0.2 mA of supply current and a
+larger share of the output offset from out_mirror.
+
+Output offset
+-------------
+
+The offset rows hold OUTP and OUTN DC in lowpass with no input over the 30
+fixed-seed samples at tt. With the branch mirrors of cdta_diff at L = 1.4 µm
+they read -3.16 to +3.97 µA (σ 1.96) and -4.35 to +3.15 µA (σ 1.84). A
+rerun of the samples with mismatch left only in one block (mismatch_factor
+set to 0 inside every other block) gave σ 0.96 µA from cdta_diff, 0.95 from
+in_mux and 0.77 and 1.09 (OUTP, OUTN) from out_mirror, and a systematic
++0.44 and -0.43 µA. cdta_diff's share sits in its z and zc output pairs,
+which carry the 30 µA quiescent currents of both branches; longer devices
+there lower the n-path pole that sets Q, so they stay at L = 1.4 µm.
+
+in_mux's bias sinks went to W = 16 µm, L = 4 µm, the zn cancel source got a
+diode of its own so that only two devices load the large node, and the gp
+mirror got W = 10 µm, L = 0.8 µm with 4.9 kΩ of res_high_po in each source.
+Its share fell to σ 0.53 µA and its systematic part to zero. The gp source
+resistors spend headroom at slow (the common-gate input's margin falls from
+93 to 65 mV), and all-pass THD at slow rose from 1.11% to 1.74%. The same
+pass moved in_mux's MOS load caps on za from vdd to vss, which took in_mux's
+own supply coupling from 8.9 to 0.85 µA/V.
+
+A version of out_mirror with res_high_po in every quiescent source (about
+0.15 V, gm·R about 1.3) and longer cancelling devices cut its share to σ 0.49
+and 0.30 µA and brought the whole filter to σ 1.14 and 1.21 µA with one
+sample outside ±3 µA at each pin, and it passed func at fast. At slow its
+signal mirrors left saturation on the class-A peaks: bandpass THD rose to
+1.53% against the 1% row and all-pass to 4.47%. It was not taken. A variant
+with lighter degeneration on the signal mirrors was not run through the
+benches.

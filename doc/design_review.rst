@@ -167,6 +167,7 @@ decks at tt, slow and fast.
        drawn as matched pairs.
      - The project's rows offset_outp and offset_outn, every one of 30
        fixed-seed samples at tt within ±3 µA.
+       Both are unmet and stand in ``signoff/pending``.
    * - 16
      - The start-up figure voided the run of a dead core, so a removed
        start-up was no catch.
@@ -191,5 +192,6 @@ decks at tt, slow and fast.
      - Headroom for the pfet cascodes at that crossing and mirror bandwidth
        for 10·f0 at fast.
      - func at every corner and the project's row function_low_supply
-       (func at 1.62 V, which at fast is the crossing).
+       (func at 1.62 V, which at fast is the crossing). Both read 7 at fast
+       and stand in ``signoff/pending``.
 

@@ -39,40 +39,56 @@ Q stays put over process and temperature while f0 tracks R·C.
 
 ## Results
 
-The figures below come from one `signoff run signoff/risquad.toml` of this
-tree on 24 December 2026, on the schematic transistors (every block netlisted from its xschem schematic, with
-estimated wire loads, and the decoder as the kit's transistor-level cells).
-No block is drawn yet, so nothing here comes from an extracted layout. The
-corners are tt (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -40 °C, resistors and
-capacitors high) and fast (ff, 1.98 V, 125 °C, resistors and capacitors low).
+The figures below come from one `signoff run signoff/risquad.toml` of the
+tree at commit 9797226 on 24 December 2026. The CDTA core (cdta_diff and
+cdta_gm) is simulated from its extracted Magic layout. The other blocks are
+schematic transistors netlisted from xschem with estimated wire loads, and
+the decoder is the kit's transistor-level cells. The corners are tt (tt,
+1.8 V, 27 °C), slow (ss, 1.62 V, -40 °C, resistors and capacitors high) and
+fast (ff, 1.98 V, 125 °C, resistors and capacitors low).
 
 | Row | Limit | Worst over the three corners | Where | Status |
 |---|---|---|---|---|
-| Bandpass f0 at typical | 1.9 to 2.1 MHz | 1.978 MHz | tt | met |
-| Highest f0, corners and -40/27/125 °C | at most 2.52 MHz | 2.674 MHz | fast, -40 °C | open, out of reach untrimmed |
-| Lowest f0, corners and -40/27/125 °C | at least 1.52 MHz | 1.463 MHz | slow, 125 °C | open, out of reach untrimmed |
-| Bandpass Q | 0.8 to 1.25 | 1.018 to 1.033 | tt | met |
-| Lowpass gain at 10 kHz | ±1 dB | +0.15 dB | fast | met |
-| Bandstop notch depth at f0 | at least 25 dB | 31.6 dB | slow | met |
-| Notch depth, 30 mismatch samples | at least 20 dB | 22.8 dB | tt | met |
-| Notch depth at typical (stretch) | at least 35 dB | 35.7 dB | tt | met |
-| Bandpass THD, 10 µA peak at f0 | at most 1% | 0.87% | fast | met |
-| Supply current at typical | at most 1.1 mA | 0.69 mA | tt | met |
-| p terminal impedance to 10 MHz (stretch) | at most 200 Ω | 264 Ω | slow | missed |
-| n terminal impedance to 10 MHz (stretch) | at most 200 Ω | 163 Ω | slow | met |
+| Bandpass f0 at typical | 1.9 to 2.1 MHz | 1.973 MHz | tt | met |
+| Highest f0, corners and -40/27/125 °C | at most 2.52 MHz | 2.663 MHz | fast, -40 °C | open, out of reach untrimmed |
+| Lowest f0, corners and -40/27/125 °C | at least 1.52 MHz | 1.462 MHz | slow, 125 °C | open, out of reach untrimmed |
+| Bandpass Q | 0.8 to 1.25 | 1.025 to 1.047 | fast | met |
+| Lowpass gain at 10 kHz | ±1 dB | +0.11 dB | fast | met |
+| Bandstop notch depth at f0 | at least 25 dB | 33.0 dB | slow | met |
+| Notch depth, 30 mismatch samples | at least 20 dB | 26.3 dB | tt | met |
+| Notch depth at typical (stretch) | at least 35 dB | 35.3 dB | tt | met |
+| Bandpass THD, 10 µA peak at f0 | at most 1% | 0.72% | fast | met |
+| Supply current at typical | at most 1.1 mA | 0.82 mA | tt | met |
+| p terminal impedance to 10 MHz (stretch) | at most 200 Ω | 333 Ω | slow | missed |
+| n terminal impedance to 10 MHz (stretch) | at most 200 Ω | 235 Ω | slow | missed |
 | Function of every code and EN low, typical | 9 cases | 9 | tt | met |
-| Function of every code and EN low, every corner | 9 cases | 8 | fast (all-pass -1.03 dB at 10·f0) | open |
-| Phase margin, p / n / iin loops | at least 45° | 81.9° / 86.4° / 64.1° | fast | met |
-| Bias start-up ratio | 0.98 to 1.02 | 1.009 | slow | met |
-| Output noise density at f0 (measured) | none | 60 to 88 pA/√Hz | tt 73 | printed |
-| Output noise, 10 kHz to 20 MHz (measured) | none | 127 to 205 nA | tt 161 | printed |
-| All-pass THD, 15 µA peak at f0 (own row) | at most 1% | 2.35% | fast | open |
+| Function of every code and EN low, every corner | 9 cases | 7 | fast (highpass -1.11 dB, all-pass -1.02 dB near 10·f0) | open |
+| Function at 1.62 V (own row) | 9 cases | 7 | fast at 1.62 V | open |
+| Phase margin, p / n / iin loops | at least 45° | 80.8° / 84.4° / 65.9° | fast | met |
+| Phase margin, every diode loop (own rows) | at least 45° | 57.7° (dp) | tt | met |
+| Bias start-up ratio | 0.98 to 1.02 | 1.000 | every corner | met |
+| Supply current after start-up (own row) | 0.98 to 1.02 | 1.0004 | slow | met |
+| IREF to OUTP, 10 kHz to 20 MHz (own row) | at most 0.5 A/A | 0.19 A/A | fast | met |
+| Supply to OUTP, 10 kHz to 20 MHz (own row) | at most 5 µA/V | 23.9 µA/V | slow | open |
+| OUTP / OUTN DC offset, 30 samples (own rows) | ±3 µA | -4.62 to +5.14 / -3.37 to +3.05 µA | tt | open |
+| All-pass THD, 15 µA peak at f0 (own row) | at most 1% | 2.33% | fast | open |
+| Output noise density at f0 | none | 33.9 to 50.2 pA/√Hz | tt 40.7 | printed |
+| Output noise, 10 kHz to 20 MHz | none | 109 to 163 nA | tt 132 (38.1 dB under a 15 µA peak sine) | printed |
 | Model f0, decoder bench, reset test, flow | | not built yet | | open |
+
+`signoff run signoff/cdta.toml` on the same tree signs off the drawn core
+(SIGNOFF PASS): DRC clean in KLayout and Magic, LVS matched, and the least
+phase margin of the CDTA's p and n loops alone, extracted and loaded by R,
+C1 and C2, at least 45° at every corner. The core takes 15,118 µm²
+(cdta_diff 10,982 µm², cdta_gm 4,136 µm²).
+
+![cdta_diff layout](doc/plots/cdta_diff_layout.png)
+![cdta_gm layout](doc/plots/cdta_gm_layout.png)
 
 ![Responses at typical](doc/plots/responses_tt.png)
 
-The plot is OUTP/Iin of every function from `make sim` on the same tree, at
-typical on the schematic transistors.
+The plot is OUTP/Iin of every function from `make sim` on an earlier tree
+(before the core was drawn), at typical on the schematic transistors.
 
 Rows that are not met stand in `signoff/pending` with their reasons. The f0
 spread rows are out of reach without a trim, because an untrimmed f0 follows
