@@ -330,8 +330,9 @@ CDTA's wide output cascode and the mirror gates) draw a current that follows
 but its reference diode and its start-up trickle was drawn at twice its
 width, so the block runs at twice the current at the same densities: OUTP
 THD fell to 0.65% at fast and 0.29% at slow (0.66% in the metered copy; 0.75%
-at 1.5 times the current). The price is about 0.2 mA of supply current and a
-larger share of the output offset from out_mirror.
+at 1.5 times the current). The price is supply current (0.82 mA at tt in
+the run of commit 9797226, 0.70 mA before) and a larger share of the output
+offset from out_mirror.
 
 Output offset
 -------------
@@ -363,3 +364,9 @@ signal mirrors left saturation on the class-A peaks: bandpass THD rose to
 1.53% against the 1% row and all-pass to 4.47%. It was not taken. A variant
 with lighter degeneration on the signal mirrors was not run through the
 benches.
+
+In the run of commit 9797226, with in_mux as above and out_mirror at twice its
+current, the rows read -4.62 to +5.14 µA at OUTP (7 samples outside ±3 µA)
+and -3.37 to +3.05 µA at OUTN (2 outside). The one-block reruns of those
+samples give σ 1.67 µA from out_mirror, 0.82 from cdta_diff and 0.55 from
+in_mux, so out_mirror's cancelling pairs are the next work.
