@@ -490,21 +490,18 @@ N 2220 880 2380 880 {lab=vraw}
 N 2380 880 2380 910 {lab=vraw}
 C {lab_wire.sym} 2300 880 0 0 {name=l128 lab=vraw}
 C {sky130_fd_pr/res_high_po.sym} 2220 940 0 0 {name=rv1 W=1 L=56 model=res_high_po spiceprefix=X mult=1}
-T {resistor half of vref} 2235 966 0 0 0.2 0.2 {}
+T {I*R part of vref} 2235 966 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2200 940 0 0 {name=l89 lab=vss}
 N 2220 970 2220 1010 {lab=rv1}
 C {lab_wire.sym} 2220 990 0 0 {name=l90 lab=rv1}
-C {sky130_fd_pr/res_high_po.sym} 2220 1040 0 0 {name=rv2 W=1 L=56 model=res_high_po spiceprefix=X mult=1}
-T {series segment} 2235 1066 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2200 1040 0 0 {name=l91 lab=vss}
-N 2220 1070 2220 1120 {lab=rv2}
-N 2220 1120 2220 1170 {lab=rv2}
-N 2220 1120 2160 1120 {lab=rv2}
-N 2160 1120 2160 1200 {lab=rv2}
-N 2160 1200 2180 1200 {lab=rv2}
-C {lab_wire.sym} 2220 1100 0 0 {name=l92 lab=rv2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 1200 0 0 {name=dv W=5.4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {Vgs half of vref} 2250 1226 0 0 0.2 0.2 {}
+N 2220 1010 2220 1120 {lab=rv1}
+N 2220 1120 2220 1170 {lab=rv1}
+N 2220 1120 2160 1120 {lab=rv1}
+N 2160 1120 2160 1200 {lab=rv1}
+N 2160 1200 2180 1200 {lab=rv1}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1200 0 0 {name=dv W=5.4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Vgs part of vref, standard Vt:
+its fall with heat offsets the I*R rise} 2250 1226 0 0 0.2 0.2 {}
 N 2220 1200 2220 1230 {lab=vss}
 N 2220 1230 2220 1400 {lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2380 940 0 0 {name=rf W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
@@ -636,12 +633,9 @@ N 3400 1310 3400 1340 {lab=vss}
 C {capa.sym} 3600 1280 0 0 {name=Cwire_rs value=3.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} 3600 1250 0 0 {name=l122 lab=rs}
 N 3600 1310 3600 1340 {lab=vss}
-C {capa.sym} 3800 1280 0 0 {name=Cwire_rv1 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 3800 1280 0 0 {name=Cwire_rv1 value=2.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} 3800 1250 0 0 {name=l123 lab=rv1}
 N 3800 1310 3800 1340 {lab=vss}
-C {capa.sym} 4000 1280 0 0 {name=Cwire_rv2 value=2.5f m=1 lvs_ignore=open}
-C {lab_pin.sym} 4000 1250 0 0 {name=l124 lab=rv2}
-N 4000 1310 4000 1340 {lab=vss}
 C {capa.sym} 4200 1280 0 0 {name=Cwire_su value=3.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} 4200 1250 0 0 {name=l125 lab=su}
 N 4200 1310 4200 1340 {lab=vss}

@@ -271,9 +271,9 @@ C {lab_pin.sym} 3020 200 0 0 {name=l37 lab=nc}
 C {lab_pin.sym} 3060 200 0 1 {name=l38 lab=vss}
 N 3060 230 3060 290 {lab=n2s}
 C {lab_wire.sym} 3060 260 0 0 {name=l39 lab=n2s}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 320 0 0 {name=Mn2 W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {unit nfet mirror diode,
-L=2 halves the mismatch} 3090 346 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 320 0 0 {name=Mn2 W=4.8 L=1.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit nfet mirror diode, L=1.2:
+its pole stays past 10 f0 at fast} 3090 346 0 0 0.2 0.2 {}
 N 3060 320 3060 350 {lab=vss}
 N 3060 350 3060 460 {lab=vss}
 T {p copy} 3420 -440 0 0 0.4 0.4 {}
@@ -317,9 +317,9 @@ C {lab_pin.sym} 3460 200 0 0 {name=l53 lab=nc}
 C {lab_pin.sym} 3500 200 0 1 {name=l54 lab=vss}
 N 3500 230 3500 290 {lab=cpm}
 C {lab_wire.sym} 3500 260 0 0 {name=l55 lab=cpm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3480 320 0 0 {name=Mcpn W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {unit nfet mirror, L=2 for
-about 1.3% sigma} 3530 346 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3480 320 0 0 {name=Mcpn W=4.8 L=1.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit nfet mirror, L=1.2 trades
+match against the gn2 pole} 3530 346 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3460 320 0 0 {name=l56 lab=gn2}
 N 3500 320 3500 350 {lab=vss}
 N 3500 350 3500 460 {lab=vss}
@@ -364,9 +364,9 @@ C {lab_pin.sym} 4060 200 0 0 {name=l70 lab=nc}
 C {lab_pin.sym} 4100 200 0 1 {name=l71 lab=vss}
 N 4100 230 4100 290 {lab=cxm}
 C {lab_wire.sym} 4100 260 0 0 {name=l72 lab=cxm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4080 320 0 0 {name=Mcxn W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {unit nfet mirror, L=2 for
-about 1.3% sigma} 4130 346 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4080 320 0 0 {name=Mcxn W=4.8 L=1.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit nfet mirror, L=1.2 trades
+match against the gn2 pole} 4130 346 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4060 320 0 0 {name=l73 lab=gn2}
 N 4100 320 4100 350 {lab=vss}
 N 4100 350 4100 460 {lab=vss}
@@ -411,9 +411,9 @@ C {lab_pin.sym} 4660 200 0 0 {name=l87 lab=nc}
 C {lab_pin.sym} 4700 200 0 1 {name=l88 lab=vss}
 N 4700 230 4700 290 {lab=cx2m}
 C {lab_wire.sym} 4700 260 0 0 {name=l89 lab=cx2m}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4680 320 0 0 {name=Mcx2n W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {unit nfet mirror, L=2 for
-about 1.3% sigma} 4730 346 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4680 320 0 0 {name=Mcx2n W=4.8 L=1.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit nfet mirror, L=1.2 trades
+match against the gn2 pole} 4730 346 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4660 320 0 0 {name=l90 lab=gn2}
 N 4700 320 4700 350 {lab=vss}
 N 4700 350 4700 460 {lab=vss}
@@ -533,7 +533,7 @@ C {lab_pin.sym} 6280 -80 0 0 {name=l121 lab=pc}
 C {lab_pin.sym} 6320 -80 0 1 {name=l122 lab=vdd}
 N 6320 -50 6320 0 {lab=czn}
 N 6320 0 6320 50 {lab=czn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6300 80 0 0 {name=Mzcg W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6300 80 0 0 {name=Mzcg W=4.8 L=1.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {dummy stage, same device
 as the nfet mirror} 6350 106 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6280 80 0 0 {name=l123 lab=ngc}
@@ -544,14 +544,14 @@ N 6220 200 6280 200 {lab=za}
 N 6320 140 6460 140 {lab=za}
 N 6460 140 6460 200 {lab=za}
 N 6460 200 6500 200 {lab=za}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6300 200 0 0 {name=Mzcap1 W=9.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6300 200 0 0 {name=Mzcap1 W=5.7 L=1.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {gate on za at the Vgs of gn2,
 sets the zn lag to that of gn2;
 on vss, so vdd stays out of z} 6350 270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6320 200 0 1 {name=l126 lab=vss}
 N 6320 170 6320 200 {lab=vss}
 N 6320 200 6320 230 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6520 200 0 0 {name=Mzcap2 W=9.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6520 200 0 0 {name=Mzcap2 W=5.7 L=1.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {gate on za, as Mzcap1} 6570 270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6540 200 0 1 {name=l128 lab=vss}
 N 6540 170 6540 200 {lab=vss}
