@@ -217,9 +217,9 @@ figure script were run again by hand.
      - 1.000
      - f0 2.581 MHz, Q 1.043
 
-At ff, 1.62 V, 125 °C highpass reads -1.25 dB at 23.5 MHz with its stopband
+At ff, 1.62 V, 125 °C highpass read -1.25 dB at 23.5 MHz with its stopband
 at -26.1 dB at f0/10, and all-pass -1.02 dB near 10·f0. This case is kept as
-the row function_low_supply and stands in ``signoff/pending``.
+the row function_low_supply, which the repairs below meet.
 
 f0 over corners and temperature
 -------------------------------
@@ -334,6 +334,66 @@ at 1.5 times the current). The price is supply current (0.82 mA at tt in
 the run of commit 9797226, 0.70 mA before) and a larger share of the output
 offset from out_mirror.
 
+Highpass and all-pass lost 1 dB near 10·f0 at fast
+--------------------------------------------------
+
+At fast the whole filter read highpass -1.11 dB at 24.1 MHz and all-pass
+-1.02 dB at 20.9 MHz, just over the ±1 dB of the func row. Ammeters placed
+in a copy of the fast run between in_mux and p, and between the CDTA's zc
+and out_mirror, split the excess phase at 21.6 MHz into 57° in in_mux's p
+copy, 34° from p to zc and 28° in out_mirror. Nearly all of in_mux's share
+was the gn2 node, where the nfet mirror diode and its three copies (p, x and
+x2) sat at W = 8 µm, L = 2 µm. Shortening those four devices moves the pole
+up, but the p and x copies set the notch, and the kit's mismatch grows
+mainly with shorter L. In 30-sample runs at tt, the least mismatch notch
+read 26.3 dB at L = 2 µm, 26.0 dB at L = 1.5 µm, 25.0 dB at L = 1.2 µm and
+21.4 dB at L = 1 µm. The mirror is now W = 4.8 µm, L = 1.2 µm, and the zn
+path's dummy stage (Mzcg and the two gate loads on za) was scaled with it so
+that zn still lags as p and x do. At fast, all-pass now reads -0.62 dB at
+10·f0, and -0.90 dB at ff, 1.62 V, 125 °C.
+
+vref rose with heat and closed the z cascodes
+---------------------------------------------
+
+At ff, 1.62 V, 125 °C highpass leaked -26.2 dB at f0/10 against the -30 dB
+of its shape. vref was a lvt diode's Vgs plus the constant-gm current through
+two 56 µm res_high_po segments. That current times a res_high_po resistance
+goes as 1/(µ·R), which grows with temperature, and it outweighed the diode's
+falling Vgs. vref therefore read 0.89 V at slow and 1.18 V at fast with
+1.62 V, and Z follows vref. The z-output pfet cascode of cdta_diff then had
+74 mV across it and left saturation, so the z output resistance fell and
+the stopband leaked. vref now comes from one 56 µm segment and a standard-Vt
+nfet diode, whose Vgs falls faster with heat. It reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref at 1.62 V
+     - vref at 1.98 V
+     - z cascode Vds at 1.62 V
+     - gm tail Vds at 1.62 V
+   * - tt
+     - 0.909 V
+     - 0.928 V
+     - 433 mV
+     - 217 mV
+   * - slow
+     - 0.870 V
+     - 0.888 V
+     - 547 mV
+     - 180 mV
+   * - fast
+     - 1.015 V
+     - 1.038 V
+     - 206 mV
+     - 280 mV
+
+These are operating points of the schematic with the extracted core, from
+an op probe run by hand at commit 7b61463. The highpass stopband at the
+crossing now reads -35.3 dB, and func meets all nine cases at every corner
+and at 1.62 V.
+
 Output offset
 -------------
 
@@ -370,3 +430,10 @@ current, the rows read -4.62 to +5.14 µA at OUTP (7 samples outside ±3 µA)
 and -3.37 to +3.05 µA at OUTN (2 outside). The one-block reruns of those
 samples give σ 1.67 µA from out_mirror, 0.82 from cdta_diff and 0.55 from
 in_mux, so out_mirror's cancelling pairs are the next work.
+
+Removing one resistor from bias_cgm changed the order of the mismatch
+draws, so the samples of commit 7b61463 are a fresh draw and cannot be
+compared one by one with the earlier ones. In its run the rows read -4.97 to
++4.93 µA at OUTP (9 samples outside ±3 µA, standard deviation 2.69 µA) and
+-3.53 to +3.54 µA at OUTN (3 outside, 1.76 µA). With in_mux changed alone,
+the samples were the same as before to the last digit.

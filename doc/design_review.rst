@@ -189,9 +189,10 @@ decks at tt, slow and fast.
        highpass and all-pass lost about 1 dB near 10·f0 where diode-side
        pfet cascodes left saturation.
      - high
-     - Headroom for the pfet cascodes at that crossing and mirror bandwidth
-       for 10·f0 at fast.
+     - in_mux's gn2 mirror shortened to L = 1.2 µm for bandwidth, and vref
+       taken from a standard-Vt diode and one resistor so that Z stays clear
+       of the z-output cascodes when hot.
      - func at every corner and the project's row function_low_supply
-       (func at 1.62 V, which at fast is the crossing). Both read 7 at fast
-       and stand in ``signoff/pending``.
+       (func at 1.62 V, which at fast is the crossing). Both read 9 at every
+       corner in the run of commit 7b61463.
 
