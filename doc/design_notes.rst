@@ -311,6 +311,28 @@ extracted core reads 13.25 µA/V at tt (13.0 on the schematics), 15.6 at slow
 and 13.7 at fast, and cdta_diff's own share is 5.3 µA/V. The remaining
 coupling is in the blocks themselves and stands in ``signoff/pending``.
 
+A third attempt followed the supply ripple with per-block supply nets and
+ammeters in a copy of the tt reject run (bandpass, commit fb0ebca, 19.0 µA/V
+at its 20 MHz peak). Near f0 the largest share came from the CDTA's bias
+current: ib_diff carried 2.7 µA/V of ripple above 1 MHz, because the
+filtered gate line pgf of bias_cgm's output mirrors kept 21 mV/V of ripple
+against vdd. Its MOS filter capacitor to vdd (W = 20 µm, L = 4 µm) is small
+next to the line's gate-drain and wire capacitance to other nodes. With all
+four filter capacitors at W = 80 µm, the response at 3 MHz fell from 13.0 to
+7.9 µA/V, but the 20 MHz peak did not fall. That peak comes mostly from
+out_mirror, where the drain junctions of the wide output cascodes sit in
+vdd's n-well. Putting every pfet cascode of out_mirror on its own source
+(Mp1c alone left a systematic +1.18 µA at OUTP, so its diode-side partners
+were tied too) together with the larger capacitors gave 17.2, 22.1 and
+17.2 µA/V at tt, slow and fast in a full run, against 19.0, 23.9 and 16.9.
+The same change moved OUTN against OUTP by 191° at 10·f0 in highpass at
+fast, which fails func there, so it was not taken. Moving the whole of
+out_mirror onto a quiet supply in the same copy left 2.5 µA/V at 20 MHz,
+and moving only the pfet bodies there raised it to 59 µA/V, because the
+junctions of the diode-connected pfets are what hold their gates on vdd.
+The remaining ripple is spread over many junction and gate capacitances in
+out_mirror and cdta_diff.
+
 The same pass tightened the track and trunk pitches, merged the p and n
 cascodes into one common-centroid array and put Rcn under the trunks. The
 core fell from 21,364 to 15,118 µm² (cdta_diff 10,982 and cdta_gm 4,136 µm²,
@@ -437,3 +459,38 @@ compared one by one with the earlier ones. In its run the rows read -4.97 to
 +4.93 µA at OUTP (9 samples outside ±3 µA, standard deviation 2.69 µA) and
 -3.53 to +3.54 µA at OUTN (3 outside, 1.76 µA). With in_mux changed alone,
 the samples were the same as before to the last digit.
+
+A copy of the 30 tt samples with mismatch left only in chosen devices of
+out_mirror (every other device wrapped in a subcircuit with mismatch_factor
+at 0) split its share by group:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - σ at OUTP
+     - σ at OUTN
+   * - zc diode and its copies (Mzm, Mfn, Mn1a, Mn1b)
+     - 1.28 µA
+     - 1.39 µA
+   * - gpo mirror (Mpo, Mp1a, Mp1b)
+     - 0.97 µA
+     - 0
+   * - outp cancel sinks (Mkd, Mp2a to Mp2c)
+     - 0.84 µA
+     - 0
+   * - outp cancel source and cascodes (Mks, Mksc, Mkc, Mp2d)
+     - 0.54 µA
+     - 0
+   * - zc quiescent source (Mzcb, Mzcbc)
+     - 0.43 µA
+     - 0.43 µA
+
+The first two groups carry the signal, and their gate area sets the zc and
+gpo poles that the func row needs at fast. The outp cancel sinks carry only
+quiescent current, so they were drawn at W = 32 µm, L = 4 µm. Their larger
+gate capacitance slowed kg, which then no longer cancelled the supply ripple
+that reaches gpo through the same pb bias. With it and the larger filter
+capacitors, supply to OUTP read 27.4 µA/V at tt, against 20.8 µA/V with the
+capacitors alone in the copied run. That change was not taken either.
+
