@@ -182,11 +182,12 @@ Crossings
 
 The whole filter's short benches were run once, outside CI, at the
 crossings that the specification's ranges allow, with the extracted CDTA core
-and the branch mirrors at L = 1.4 µm. The slow corner is itself the slow and
-cold crossing (ss, 1.62 V, -40 °C). For tt transistors against high and low
-passives, a tt run folder was copied and its header pointed at the kit's high
-or low resistor and capacitor parameter files before ngspice and the bench's
-figure script were run again by hand.
+at commit 8e08578. The slow corner is itself the slow and cold crossing (ss,
+1.62 V, -40 °C), so its figures come from that commit's signoff run. The ff,
+1.62 V, 125 °C case ran as ``signoff sim`` at fast with vdd at 1.62 V. For tt
+transistors against high and low passives, a tt run folder was copied and
+its header pointed at the kit's high or low resistor and capacitor parameter
+files before ngspice and the bench's figure script were run again by hand.
 
 .. list-table::
    :header-rows: 1
@@ -198,28 +199,29 @@ figure script were run again by hand.
      - Other figures
    * - ss, 1.62 V, -40 °C
      - 9
+     - 59.6° (dp)
+     - 1.000
+     - zin: 333 Ω (p) and 236 Ω (n), over the 200 Ω stretch row
+   * - ff, 1.62 V, 125 °C
+     - 9
      - 58.6° (dp)
      - 1.000
-     - zin: 350 Ω (p) and 247 Ω (n), over the 200 Ω stretch row
-   * - ff, 1.62 V, 125 °C
-     - 7
-     - 57.6° (dp)
-     - 1.000
-     - zin: 136 Ω and 105 Ω
+     - zin: 127 Ω and 101 Ω
    * - tt, high R and C
      - 9
-     - 56.7° (dp)
+     - 57.7° (dp)
      - 1.000
-     - f0 1.560 MHz, Q 1.047
+     - f0 1.553 MHz, Q 1.042
    * - tt, low R and C
      - 9
-     - 56.4° (dp)
+     - 57.4° (dp)
      - 1.000
-     - f0 2.581 MHz, Q 1.043
+     - f0 2.566 MHz, Q 1.037
 
-At ff, 1.62 V, 125 °C highpass read -1.25 dB at 23.5 MHz with its stopband
-at -26.1 dB at f0/10, and all-pass -1.02 dB near 10·f0. This case is kept as
-the row function_low_supply, which the repairs below meet.
+Before the bandwidth and vref repairs below, ff, 1.62 V, 125 °C read 7 cases:
+highpass -1.25 dB at 23.5 MHz with its stopband at -26.1 dB at f0/10, and
+all-pass -1.02 dB near 10·f0. This case is kept as the row
+function_low_supply.
 
 f0 over corners and temperature
 -------------------------------

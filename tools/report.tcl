@@ -46,7 +46,7 @@ puts $handle "set grid"
 puts $handle "set xlabel 'frequency (Hz)'"
 puts $handle "set format x '10^{%L}'"
 puts $handle "set ylabel 'OUTP / Iin (dB)'"
-puts $handle "set title 'risquad at typical, schematic transistors'"
+puts $handle "set title 'risquad at typical, extracted CDTA core, other blocks schematic'"
 puts $handle "set key bottom left"
 puts $handle "plot [join $plot_lines {, }]"
 close $handle

@@ -40,7 +40,7 @@ Q stays put over process and temperature while f0 tracks R·C.
 ## Results
 
 The figures below come from one `signoff run signoff/risquad.toml` of the
-tree at commit 9797226 on 24 December 2026. The CDTA core (cdta_diff and
+tree at commit 8e08578 on 24 December 2026. The CDTA core (cdta_diff and
 cdta_gm) is simulated from its extracted Magic layout. The other blocks are
 schematic transistors netlisted from xschem with estimated wire loads, and
 the decoder is the kit's transistor-level cells. The corners are tt (tt,
@@ -49,31 +49,31 @@ fast (ff, 1.98 V, 125 °C, resistors and capacitors low).
 
 | Row | Limit | Worst over the three corners | Where | Status |
 |---|---|---|---|---|
-| Bandpass f0 at typical | 1.9 to 2.1 MHz | 1.973 MHz | tt | met |
-| Highest f0, corners and -40/27/125 °C | at most 2.52 MHz | 2.663 MHz | fast, -40 °C | open, out of reach untrimmed |
-| Lowest f0, corners and -40/27/125 °C | at least 1.52 MHz | 1.462 MHz | slow, 125 °C | open, out of reach untrimmed |
-| Bandpass Q | 0.8 to 1.25 | 1.025 to 1.047 | fast | met |
-| Lowpass gain at 10 kHz | ±1 dB | +0.11 dB | fast | met |
-| Bandstop notch depth at f0 | at least 25 dB | 33.0 dB | slow | met |
-| Notch depth, 30 mismatch samples | at least 20 dB | 26.3 dB | tt | met |
-| Notch depth at typical (stretch) | at least 35 dB | 35.3 dB | tt | met |
-| Bandpass THD, 10 µA peak at f0 | at most 1% | 0.72% | fast | met |
+| Bandpass f0 at typical | 1.9 to 2.1 MHz | 1.962 MHz | tt | met |
+| Highest f0, corners and -40/27/125 °C | at most 2.52 MHz | 2.652 MHz | fast, -40 °C | open, out of reach untrimmed |
+| Lowest f0, corners and -40/27/125 °C | at least 1.52 MHz | 1.454 MHz | slow, 125 °C | open, out of reach untrimmed |
+| Bandpass Q | 0.8 to 1.25 | 1.022 to 1.040 | tt | met |
+| Lowpass gain at 10 kHz | ±1 dB | +0.09 dB | fast | met |
+| Bandstop notch depth at f0 | at least 25 dB | 33.7 dB | slow | met |
+| Notch depth, 30 mismatch samples | at least 20 dB | 24.0 dB | tt | met |
+| Notch depth at typical (stretch) | at least 35 dB | 38.8 dB | tt | met |
+| Bandpass THD, 10 µA peak at f0 | at most 1% | 0.70% | fast | met |
 | Supply current at typical | at most 1.1 mA | 0.82 mA | tt | met |
 | p terminal impedance to 10 MHz (stretch) | at most 200 Ω | 333 Ω | slow | missed |
-| n terminal impedance to 10 MHz (stretch) | at most 200 Ω | 235 Ω | slow | missed |
+| n terminal impedance to 10 MHz (stretch) | at most 200 Ω | 236 Ω | slow | missed |
 | Function of every code and EN low, typical | 9 cases | 9 | tt | met |
-| Function of every code and EN low, every corner | 9 cases | 7 | fast (highpass -1.11 dB, all-pass -1.02 dB near 10·f0) | open |
-| Function at 1.62 V (own row) | 9 cases | 7 | fast at 1.62 V | open |
-| Phase margin, p / n / iin loops | at least 45° | 80.8° / 84.4° / 65.9° | fast | met |
+| Function of every code and EN low, every corner | 9 cases | 9 | every corner | met |
+| Function at 1.62 V (own row) | 9 cases | 9 | every corner at 1.62 V | met |
+| Phase margin, p / n / iin loops | at least 45° | 80.8° / 84.4° / 63.5° | fast | met |
 | Phase margin, every diode loop (own rows) | at least 45° | 57.7° (dp) | tt | met |
 | Bias start-up ratio | 0.98 to 1.02 | 1.000 | every corner | met |
-| Supply current after start-up (own row) | 0.98 to 1.02 | 1.0004 | slow | met |
-| IREF to OUTP, 10 kHz to 20 MHz (own row) | at most 0.5 A/A | 0.19 A/A | fast | met |
+| Supply current after start-up (own row) | 0.98 to 1.02 | 0.9987 | slow | met |
+| IREF to OUTP, 10 kHz to 20 MHz (own row) | at most 0.5 A/A | 0.18 A/A | fast | met |
 | Supply to OUTP, 10 kHz to 20 MHz (own row) | at most 5 µA/V | 23.9 µA/V | slow | open |
-| OUTP / OUTN DC offset, 30 samples (own rows) | ±3 µA | -4.62 to +5.14 / -3.37 to +3.05 µA | tt | open |
-| All-pass THD, 15 µA peak at f0 (own row) | at most 1% | 2.33% | fast | open |
-| Output noise density at f0 | none | 33.9 to 50.2 pA/√Hz | tt 40.7 | printed |
-| Output noise, 10 kHz to 20 MHz | none | 109 to 163 nA | tt 132 (38.1 dB under a 15 µA peak sine) | printed |
+| OUTP / OUTN DC offset, 30 samples (own rows) | ±3 µA | -4.97 to +4.93 / -3.53 to +3.54 µA | tt | open |
+| All-pass THD, 15 µA peak at f0 (own row) | at most 1% | 2.15% | slow | open |
+| Output noise density at f0 | none | 34.5 to 50.4 pA/√Hz | tt 41.1 | printed |
+| Output noise, 10 kHz to 20 MHz | none | 109 to 162 nA | tt 132 (38.1 dB under a 15 µA peak sine) | printed |
 | Model f0, decoder bench, reset test, flow | | not built yet | | open |
 
 `signoff run signoff/cdta.toml` on the same tree signs off the drawn core
@@ -87,8 +87,8 @@ C1 and C2, at least 45° at every corner. The core takes 15,118 µm²
 
 ![Responses at typical](doc/plots/responses_tt.png)
 
-The plot is OUTP/Iin of every function from `make sim` on an earlier tree
-(before the core was drawn), at typical on the schematic transistors.
+The plot is OUTP/Iin of every function from `make sim` at commit 8e08578, at
+typical, with the extracted CDTA core and the other blocks schematic.
 
 Rows that are not met stand in `signoff/pending` with their reasons. The f0
 spread rows are out of reach without a trim, because an untrimmed f0 follows
