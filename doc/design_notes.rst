@@ -369,18 +369,20 @@ copy, 34° from p to zc and 28° in out_mirror. Nearly all of in_mux's share
 was the gn2 node, where the nfet mirror diode and its three copies (p, x and
 x2) sat at W = 8 µm, L = 2 µm. Shortening those four devices moves the pole
 up, but the p and x copies set the notch, and the kit's mismatch grows
-mainly with shorter L. In 30-sample runs at tt, the least mismatch notch
-read 26.3 dB at L = 2 µm, 26.0 dB at L = 1.5 µm, 25.0 dB at L = 1.2 µm and
+mainly with shorter L. In 30-sample ``signoff sim`` runs at tt of
+uncommitted working copies of commit 351a5db, the least mismatch notch read
+26.3 dB at L = 2 µm, 26.0 dB at L = 1.5 µm, 25.0 dB at L = 1.2 µm and
 21.4 dB at L = 1 µm. The mirror is now W = 4.8 µm, L = 1.2 µm, and the zn
 path's dummy stage (Mzcg and the two gate loads on za) was scaled with it so
-that zn still lags as p and x do. At fast, all-pass now reads -0.62 dB at
-10·f0, and -0.90 dB at ff, 1.62 V, 125 °C.
+that zn still lags as p and x do. In the run of commit 8e08578, all-pass
+reads -0.62 dB at 10·f0 at fast and -0.90 dB at ff, 1.62 V, 125 °C, and the
+least mismatch notch, on a fresh draw of samples, reads 24.0 dB.
 
 vref rose with heat and closed the z cascodes
 ---------------------------------------------
 
 At ff, 1.62 V, 125 °C highpass leaked -26.2 dB at f0/10 against the -30 dB
-of its shape. vref was a lvt diode's Vgs plus the constant-gm current through
+of its shape (``signoff sim`` of commit 351a5db). vref was an lvt diode's Vgs plus the constant-gm current through
 two 56 µm res_high_po segments. That current times a res_high_po resistance
 goes as 1/(µ·R), which grows with temperature, and it outweighed the diode's
 falling Vgs. vref therefore read 0.89 V at slow and 1.18 V at fast with
@@ -414,9 +416,9 @@ nfet diode, whose Vgs falls faster with heat. It reads:
      - 280 mV
 
 These are operating points of the schematic with the extracted core, from
-an op probe run by hand at commit 7b61463. The highpass stopband at the
-crossing now reads -35.3 dB, and func meets all nine cases at every corner
-and at 1.62 V.
+an op probe run by hand at commit 7b61463. In the run of commit 8e08578 the
+highpass stopband at the crossing reads -34.2 dB at f0/10, and func meets
+all nine cases at every corner and at 1.62 V.
 
 Output offset
 -------------

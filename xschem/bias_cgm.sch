@@ -492,9 +492,8 @@ C {lab_wire.sym} 2300 880 0 0 {name=l128 lab=vraw}
 C {sky130_fd_pr/res_high_po.sym} 2220 940 0 0 {name=rv1 W=1 L=56 model=res_high_po spiceprefix=X mult=1}
 T {I*R part of vref} 2235 966 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2200 940 0 0 {name=l89 lab=vss}
-N 2220 970 2220 1010 {lab=rv1}
+N 2220 970 2220 1120 {lab=rv1}
 C {lab_wire.sym} 2220 990 0 0 {name=l90 lab=rv1}
-N 2220 1010 2220 1120 {lab=rv1}
 N 2220 1120 2220 1170 {lab=rv1}
 N 2220 1120 2160 1120 {lab=rv1}
 N 2160 1120 2160 1200 {lab=rv1}
