@@ -481,5 +481,54 @@ check "bandpass figures of the ideal response" {
     expr {[near [value_of $text f0_mhz] 2.0 0.002] && [near [value_of $text q] 1.0 0.005]}
 }
 
+puts "reset test results"
+set reset_log {info power-up: en x sel xxx outputs xxxxxxxxxxx, 11 unknown, not judged
+check en low, sel unknown: en 0 sel xxx outputs 0000011111x, 1 unknown
+check en low, sel 0: en 0 sel 000 outputs 00x0z111110, 2 unknown
+result: 2 checks, 3 unknown outputs
+reset_tb.sv:60: $finish called at 30000 (1ps)
+}
+check "reset log of two checks with three unknown outputs" {
+    set result [measure::reset_result $reset_log]
+    expr {[dict get $result checks] == 2 && [dict get $result unknown] == 3 && [dict get $result unjudged] == 11}
+}
+check "reset log with a garbled result line fails" {
+    refuses {*garbled result*} { measure::reset_result [string map {"3 unknown outputs" "three unknown outputs"} $reset_log] }
+}
+check "reset log without its result line fails" {
+    refuses {*no result line*} { measure::reset_result [string map {"result: 2 checks, 3 unknown outputs" ""} $reset_log] }
+}
+check "reset result that disagrees with its checks fails" {
+    refuses {*the lines give 2 and 3*} { measure::reset_result [string map {"3 unknown outputs" "0 unknown outputs"} $reset_log] }
+}
+check "reset check that miscounts its outputs fails" {
+    refuses {*counts 0 unknown*} { measure::reset_result [string map {"0000011111x, 1 unknown" "0000011111x, 0 unknown"} $reset_log] }
+}
+check "reset check with cut outputs fails" {
+    refuses {*garbled check*} { measure::reset_result [string map {00x0z111110 00x0z} $reset_log] }
+}
+check "empty reset log fails" { refuses {*no result line*} { measure::reset_result "" } }
+
+# Run the testbench on a decoder with an ungated output and an undriven one
+check "reset testbench counts an ungated and an undriven output" {
+    set folder [fresh reset_faulty]
+    set decoder [write_file [file join $folder faulty.sv] {module risquad_ctrl (
+    input  logic [2:0] sel,
+    input  logic       en,
+    output logic       c_p, c_x, c_x2, c_xn, c_zn, cb_p, cb_x2, cb_xn, cb_zn, bias_en,
+    output wire        cb_x
+);
+    assign c_p = sel[0];
+    assign {c_x, c_x2, c_xn, c_zn} = 4'b0000;
+    assign {cb_p, cb_x2, cb_xn, cb_zn} = 4'b1111;
+    assign bias_en = en;
+endmodule
+}]
+    set program [file join $folder faulty.vvp]
+    exec iverilog -g2012 -s reset_tb -o $program [file join $root benches reset_tb.sv] $decoder 2>@1
+    set result [measure::reset_result [exec vvp -n $program 2>@1]]
+    expr {[dict get $result checks] == 9 && [dict get $result unknown] == 10 && [dict get $result unjudged] == 3}
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

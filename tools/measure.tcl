@@ -379,3 +379,45 @@ proc measure::read_case {path} {
     }
     return $data
 }
+
+# Judged checks and unknown outputs from the reset testbench's log. Each line's
+# count must match its own output bits and the result line must match their
+# sum, so a cut or garbled log fails rather than reading zero.
+proc measure::reset_result {text} {
+    set checks 0
+    set unknown 0
+    set unjudged 0
+    set results {}
+    set pattern {^%s ([^:]+): en [01xz] sel [01xz]{3} outputs ([01xz]{11}), (\d+) unknown%s$}
+    foreach line [split $text \n] {
+        switch -glob -- $line {
+            "check *" {
+                if {![regexp [format $pattern check {}] $line -> label bits count]} { fail "garbled check line: $line" }
+                scan $count %d count
+                if {[regexp -all {[xz]} $bits] != $count} { fail "check $label counts $count unknown outputs in $bits" }
+                incr checks
+                incr unknown $count
+            }
+            "info *" {
+                if {![regexp [format $pattern info {, not judged}] $line -> label bits count]} { fail "garbled info line: $line" }
+                scan $count %d count
+                if {[regexp -all {[xz]} $bits] != $count} { fail "$label counts $count unknown outputs in $bits" }
+                incr unjudged $count
+            }
+            "result*" {
+                if {![regexp {^result: (\d+) checks, (\d+) unknown outputs$} $line -> stated_checks stated_unknown]} {
+                    fail "garbled result line: $line"
+                }
+                lappend results [scan $stated_checks %d] [scan $stated_unknown %d]
+            }
+        }
+    }
+    if {[llength $results] == 0} { fail "no result line" }
+    if {[llength $results] > 2} { fail "more than one result line" }
+    lassign $results stated_checks stated_unknown
+    if {$checks == 0} { fail "no check lines" }
+    if {$stated_checks != $checks || $stated_unknown != $unknown} {
+        fail "result of $stated_checks checks and $stated_unknown unknown outputs, but the lines give $checks and $unknown"
+    }
+    return [dict create checks $checks unknown $unknown unjudged $unjudged]
+}
