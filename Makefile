@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/risquad.toml
 SIM_RUN := build/signoff/risquad.sim.func/spec/func/tt
 
-.PHONY: all netlists decoder layout layout-plots sim allpass-peak test clean
+.PHONY: all netlists decoder layout layout-plots sim allpass-peak model-records test clean
 
 all: netlists decoder layout
 
@@ -58,6 +58,14 @@ sim: all
 # All-pass at 0.71 f0 and 15 uA peak at slow, where the transconductor swings most
 allpass-peak: all
 	signoff sim $(CONFIG) allpass_peak --corner slow
+
+# Every code through the model at each corner: responses from 10 kHz to 20 MHz and a 1 ms bandpass tone
+MODEL_CORNERS := tt slow fast
+model-records: all
+	@for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+	tclsh tools/model_records.tcl build/model $(MODEL_CORNERS)
 
 test: all
 	tclsh tests/run.tcl

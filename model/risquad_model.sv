@@ -40,7 +40,7 @@ module risquad_model #(
     localparam real H = STEP_NS * 1e-9;
 
     real vz = 0.0, vx = 0.0, vp = 0.0, vn = 0.0;
-    real ia, ic, id, ip, in_n, iz, izc;
+    real ga, gc, gd, u0 = 0.0, ip, in_n, iz, izc;
     logic c_p, c_x, c_x2, c_xn, c_zn, bias_en, live;
 
     // copies routed by the decoder's RTL
@@ -53,32 +53,35 @@ module risquad_model #(
 
     assign live = (bias_en === 1'b1);
 
-    // node currents for a state (vz, vx)
-    function automatic real dvz(input real z, input real x);
-        dvz = (ALPHA_P * ia - ALPHA_N * x / (R + RN) + id - z / RZ) / C2;
+    // node currents for a state (vz, vx) and an input current u, with the
+    // copies Ia = ga*u into p, Ic = gc*u into X and Id = gd*u into Z
+    function automatic real dvz(input real z, input real x, input real u);
+        dvz = (ALPHA_P * ga * u - ALPHA_N * x / (R + RN) + gd * u - z / RZ) / C2;
     endfunction
 
-    function automatic real dvx(input real z, input real x);
-        dvx = (GM * z - x / RX - x / (R + RN) + ic) / C1;
+    function automatic real dvx(input real z, input real x, input real u);
+        dvx = (GM * z - x / RX - x / (R + RN) + gc * u) / C1;
     endfunction
 
-    // classical Runge-Kutta step
+    // classical Runge-Kutta step, the input taken as a straight line
+    // between the last step and this one
     always #(STEP_NS) begin : step
-        real k1z, k1x, k2z, k2x, k3z, k3x, k4z, k4x;
+        real k1z, k1x, k2z, k2x, k3z, k3x, k4z, k4x, um;
 
-        ia = (c_p === 1'b1 ? A_P : 0.0) * iin;
-        ic = ((c_x === 1'b1 ? A_X : 0.0) + (c_x2 === 1'b1 ? A_X2 : 0.0) + (c_xn === 1'b1 ? A_XN : 0.0)) * iin;
-        id = (c_zn === 1'b1 ? A_ZN : 0.0) * iin;
+        ga = c_p === 1'b1 ? A_P : 0.0;
+        gc = (c_x === 1'b1 ? A_X : 0.0) + (c_x2 === 1'b1 ? A_X2 : 0.0) + (c_xn === 1'b1 ? A_XN : 0.0);
+        gd = c_zn === 1'b1 ? A_ZN : 0.0;
+        um = 0.5 * (u0 + iin);
 
         if (live) begin
-            k1z = dvz(vz, vx);
-            k1x = dvx(vz, vx);
-            k2z = dvz(vz + 0.5 * H * k1z, vx + 0.5 * H * k1x);
-            k2x = dvx(vz + 0.5 * H * k1z, vx + 0.5 * H * k1x);
-            k3z = dvz(vz + 0.5 * H * k2z, vx + 0.5 * H * k2x);
-            k3x = dvx(vz + 0.5 * H * k2z, vx + 0.5 * H * k2x);
-            k4z = dvz(vz + H * k3z, vx + H * k3x);
-            k4x = dvx(vz + H * k3z, vx + H * k3x);
+            k1z = dvz(vz, vx, u0);
+            k1x = dvx(vz, vx, u0);
+            k2z = dvz(vz + 0.5 * H * k1z, vx + 0.5 * H * k1x, um);
+            k2x = dvx(vz + 0.5 * H * k1z, vx + 0.5 * H * k1x, um);
+            k3z = dvz(vz + 0.5 * H * k2z, vx + 0.5 * H * k2x, um);
+            k3x = dvx(vz + 0.5 * H * k2z, vx + 0.5 * H * k2x, um);
+            k4z = dvz(vz + H * k3z, vx + H * k3x, iin);
+            k4x = dvx(vz + H * k3z, vx + H * k3x, iin);
             vz = vz + H / 6.0 * (k1z + 2.0 * k2z + 2.0 * k3z + k4z);
             vx = vx + H / 6.0 * (k1x + 2.0 * k2x + 2.0 * k3x + k4x);
         end else begin
@@ -88,7 +91,8 @@ module risquad_model #(
         end
 
         // terminal currents and the output copies
-        ip = ia;
+        u0 = iin;
+        ip = ga * iin;
         in_n = vx / (R + RN);
         vp = RP * ip;
         vn = RN * in_n;

@@ -20,26 +20,31 @@ module risquad_model_tb;
         .G_OUTP(G_OUTP), .G_OUTN(G_OUTN), .STEP_NS(STEP_NS)
     ) dut (.iin(iin), .sel(sel), .en(en), .outp(outp), .outn(outn));
 
-    real frequency, amplitude, settle_ns, phase, sp, cp, sn, cn, t_out;
+    real frequency, amplitude, settle_ns, t_out, s, c, ss, cc, sc, sp, cp, sn, cn, det, ap, bp, an, bn;
     real record_ns, sample_ns, next_sample;
     integer code, enable, periods, steps, k, list, result, status, wave;
     string list_path, out_path, wave_path;
 
-    // hold the tone between steps, half a step off the model's grid
+    // set the tone half a step ahead of each model step, to its value at that step
     task automatic tone(input integer count, input logic accumulate);
         for (k = 0; k < count; k = k + 1) begin
             t_out = $realtime - 0.5 * STEP_NS;
             if (accumulate) begin
-                sp = sp + outp * $sin(2.0 * PI * frequency * t_out * 1e-9);
-                cp = cp + outp * $cos(2.0 * PI * frequency * t_out * 1e-9);
-                sn = sn + outn * $sin(2.0 * PI * frequency * t_out * 1e-9);
-                cn = cn + outn * $cos(2.0 * PI * frequency * t_out * 1e-9);
+                s = $sin(2.0 * PI * frequency * t_out * 1e-9);
+                c = $cos(2.0 * PI * frequency * t_out * 1e-9);
+                ss = ss + s * s;
+                cc = cc + c * c;
+                sc = sc + s * c;
+                sp = sp + outp * s;
+                cp = cp + outp * c;
+                sn = sn + outn * s;
+                cn = cn + outn * c;
             end
             if (wave != 0 && $realtime >= next_sample) begin
                 $fdisplay(wave, "%.6e %.6e %.6e", t_out * 1e-9, outp, outn);
                 next_sample = next_sample + sample_ns;
             end
-            iin = amplitude * $sin(2.0 * PI * frequency * $realtime * 1e-9);
+            iin = amplitude * $sin(2.0 * PI * frequency * ($realtime + 0.5 * STEP_NS) * 1e-9);
             #(STEP_NS);
         end
     endtask
@@ -66,15 +71,21 @@ module risquad_model_tb;
         if (result == 0) $fatal(1, "can't write %s", out_path);
         #(0.5 * STEP_NS);
 
-        // settle, then correlate over whole periods
+        // settle, then fit a sine and a cosine by least squares, which
+        // stays exact where the record ends off a whole period
         while ($fscanf(list, "%f", frequency) == 1) begin
             steps = $rtoi(1e9 * periods / frequency / STEP_NS + 0.5);
             tone($rtoi(settle_ns / STEP_NS), 1'b0);
-            sp = 0.0; cp = 0.0; sn = 0.0; cn = 0.0;
+            ss = 0.0; cc = 0.0; sc = 0.0; sp = 0.0; cp = 0.0; sn = 0.0; cn = 0.0;
             tone(steps, 1'b1);
+            det = ss * cc - sc * sc;
+            ap = (cc * sp - sc * cp) / det;
+            bp = (ss * cp - sc * sp) / det;
+            an = (cc * sn - sc * cn) / det;
+            bn = (ss * cn - sc * sn) / det;
             $fdisplay(result, "%.9e %.9e %.9e %.9e %.9e", frequency,
-                2.0 / steps / amplitude * $sqrt(sp * sp + cp * cp), $atan2(cp, sp),
-                2.0 / steps / amplitude * $sqrt(sn * sn + cn * cn), $atan2(cn, sn));
+                $sqrt(ap * ap + bp * bp) / amplitude, $atan2(bp, ap),
+                $sqrt(an * an + bn * bn) / amplitude, $atan2(bn, an));
         end
         $fclose(result);
         if (wave != 0) $fclose(wave);

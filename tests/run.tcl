@@ -530,5 +530,125 @@ endmodule
     expr {[dict get $result checks] == 9 && [dict get $result unknown] == 10 && [dict get $result unjudged] == 3}
 }
 
+# Real-number model helpers and the model itself
+puts "model helpers"
+source [file join $root tools model.tcl]
+set model_folder [fresh model]
+
+check "operating point row read by name" {
+    set path [write_file [file join $model_folder op.txt] " n1 v_z i_p\n 1.0e-9 9.2e-01 -8.0e-08\n"]
+    set row [model::read_row $path {i_p v_z}]
+    expr {[dict get $row v_z] == 0.92 && [dict get $row i_p] == -8.0e-08}
+}
+check "operating point without a named value fails" {
+    refuses {*has no v_x*} { model::read_row [file join $model_folder op.txt] {v_x} }
+}
+check "operating point with a garbled value fails" {
+    set path [write_file [file join $model_folder op_bad.txt] " v_z i_p\n nan -8.0e-08\n"]
+    refuses {*v_z is 'nan'*} { model::read_row $path {v_z} }
+}
+check "operating point with two rows fails" {
+    set path [write_file [file join $model_folder op_two.txt] " v_z\n 1\n 2\n"]
+    refuses {*3 lines*} { model::read_row $path {v_z} }
+}
+check "missing operating point fails" {
+    refuses {*no data file*} { model::read_row [file join $model_folder none.txt] {v_z} }
+}
+
+set top_netlist {* top
+.subckt risquad vdd vss iin p x n z
+Xcdta vdd vss p n z x cdta
+XR x n vss sky130_fd_pr__res_high_po W=1 L=11
+XC1a x vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+XC2a z vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+XMsw x p vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+Cwire_x x vss 20f
+Cwire_p p vss 20f
+Cdecouple vdd vss 1p
+.ends risquad
+XRoutside x n vss sky130_fd_pr__res_high_po W=1 L=5
+}
+check "passives of X, N and Z taken from the top level alone" {
+    set lines [model::passives $top_netlist {x n z}]
+    expr {[llength $lines] == 4 && [lsearch -glob $lines XR*] == 0 && [lsearch -glob $lines Cwire_p*] < 0
+          && [lsearch -glob $lines XMsw*] < 0 && [lsearch -glob $lines XRoutside*] < 0}
+}
+check "top level without a kit resistor on X fails" {
+    refuses {*no kit resistor*} { model::passives [string map {"XR x n" "XR y m"} $top_netlist] {x n z} }
+}
+
+# Block figures of a known filter: gm 250 uS, R 4 kOhm, C1 and C2 20 pF each
+set omega [expr {2 * $pi * 2e6}]
+set known_gm [dict create gm {2.5e-4 -1e-7} yz_gm [list 0 [expr {$omega * 1e-12}]] yx_gm [list 1e-7 [expr {$omega * 2e-12}]]]
+set known_diff [dict create alpha_p {1.01 0} alpha_n {0.99 0.01} alpha_pc {1.02 0} alpha_nc {0.98 0} zp {25 3} zn {30 5} \
+    yz_diff [list 4e-7 [expr {$omega * 1e-12}]]]
+set known_mux [dict create a_p {0.5 0} a_x {0.51 0} a_x2 {0.49 0} a_xn {-0.5 0} a_zn {-0.52 0} \
+    yx_mux [list 1e-7 [expr {$omega * 1e-12}]] yz_mux [list 1e-7 [expr {$omega * 1e-12}]]]
+set known_out [dict create g_outp {2.01 0} g_outn {-1.99 0}]
+set known_rc [dict create yx_rc [list 2.502e-4 [expr {$omega * 17e-12}]] yz_rc [list 0 [expr {$omega * 17e-12}]]]
+set known_low [dict create yx_rc {2.5e-4 0}]
+check "model parameters from block figures of a known filter" {
+    set p [model::parameters $known_gm $known_diff $known_mux $known_out $known_rc $known_low 2e6]
+    expr {[near [dict get $p R] 4000 1e-6] && [near [dict get $p C1] 20e-12 1e-18] && [near [dict get $p C2] 20e-12 1e-18]
+          && [near [dict get $p GM] 2.5e-4 1e-12] && [near [dict get $p RZ] 2e6 1e-3] && [near [dict get $p RX] 2.5e6 1e-3]
+          && [dict get $p ALPHA_N] == 0.99 && [dict get $p RN] == 30 && [dict get $p A_ZN] == -0.52 && [dict get $p G_OUTN] == -1.99}
+}
+check "model parameters with a garbled figure fail" {
+    refuses {*not a real and imaginary pair*} {
+        model::parameters [dict replace $known_gm gm {nan}] $known_diff $known_mux $known_out $known_rc $known_low 2e6
+    }
+}
+check "model parameters with an inductive node fail" {
+    refuses {*not capacitive*} {
+        model::parameters $known_gm $known_diff $known_mux $known_out [dict replace $known_rc yz_rc [list 0 [expr {-$omega * 40e-12}]]] $known_low 2e6
+    }
+}
+check "frequency grid of ten a decade" {
+    set freqs [model::grid 1e6 1e7 10]
+    expr {[llength $freqs] == 11 && [near [lindex $freqs 0] 1e6 1e-3] && [near [lindex $freqs end] 1e7 1e-2]}
+}
+check "phase unwrapped upward and downward" {
+    set up [model::unwrap {3.0 -3.0 -2.9}]
+    set down [model::unwrap {-3.0 3.0 2.9}]
+    expr {[near [lindex $up 1] [expr {2 * $pi - 3.0}] 1e-9] && [near [lindex $up 2] [expr {2 * $pi - 2.9}] 1e-9]
+          && [near [lindex $down 1] [expr {3.0 - 2 * $pi}] 1e-9] && [near [lindex $down 2] [expr {2.9 - 2 * $pi}] 1e-9]}
+}
+check "model response of the wrong length fails" {
+    set path [write_file [file join $model_folder short.txt] "1e6 1 0 1 3.1\n"]
+    refuses {*holds 1 rows, not 2*} { model::read_response $path 2 }
+}
+check "garbled model response fails" {
+    set path [write_file [file join $model_folder garbled.txt] "1e6 1 0 1\n2e6 1 0 1 3.1\n"]
+    refuses {*not five numbers*} { model::read_response $path 2 }
+}
+
+# The model in Icarus with ideal blocks: f0 = 1/(2 pi R C) = 1.989 MHz, and
+# four times the gm doubles it
+proc ideal_model {folder gm} {
+    set parameters [dict create GM $gm ALPHA_P 1 ALPHA_N 1 ALPHA_PC 1 ALPHA_NC 1 RP 0 RN 0 RZ 1e15 RX 1e15 \
+        R 4000 C1 20e-12 C2 20e-12 A_P 0.5 A_X 0.5 A_X2 0.5 A_XN -0.5 A_ZN -0.5 G_OUTP 2 G_OUTN -2]
+    return [write_file [file join $folder model_params.svh] [model::svh $parameters "ideal blocks for the tests"]]
+}
+check "ideal model peaks at 1/(2 pi R C)" {
+    set folder [fresh model_ideal]
+    set f0 [model::sweep $root $folder [ideal_model $folder 2.5e-4] 1 [model::grid 1.5e6 2.6e6 100]]
+    puts "  model f0 [format %.5g $f0] Hz"
+    near $f0 1.98944e6 0.005e6
+}
+check "ideal model with four times the gm peaks at twice f0" {
+    set folder [fresh model_gm4]
+    set f0 [model::sweep $root $folder [ideal_model $folder 1e-3] 1 [model::grid 3e6 5e6 100]]
+    near $f0 3.97887e6 0.01e6
+}
+check "ideal model passes DC in lowpass with OUTN opposite OUTP, and is silent with EN low" {
+    set folder [fresh model_lowpass]
+    set svh [ideal_model $folder 2.5e-4]
+    set low [model::response $root $svh 0 {1e5 2e5} {+periods=1}]
+    set off [model::response $root $svh 0 {1e5 2e5} {+periods=1 +en=0}]
+    set turn [expr {([lindex [dict get $low ph_n] 0] - [lindex [dict get $low ph_p] 0]) * 180 / $pi}]
+    expr {[near [lindex [dict get $low mag_p] 0] 1.0 0.01] && [near [lindex [dict get $low mag_n] 0] 1.0 0.01]
+          && [near [expr {abs(fmod($turn, 360.0))}] 180 2] && [lindex [dict get $off mag_p] 0] == 0 && [lindex [dict get $off mag_n] 0] == 0}
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

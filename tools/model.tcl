@@ -128,15 +128,19 @@ proc model::grid {low high per_decade} {
     return $freqs
 }
 
-# Compile the model and its testbench against a parameter include
+# Compile the model and its testbench against a parameter include. Icarus
+# looks for an include in the working folder before the -I folders, so it
+# compiles from the include's own folder.
 proc model::compile {root svh} {
-    set folder [file dirname $svh]
+    set folder [file normalize [file dirname $svh]]
     set image [file join $folder risquad_model_tb.vvp]
-    if {[catch {exec iverilog -g2012 -I $folder -o $image \
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec iverilog -g2012 -I $folder -o $image \
             [file join $root rtl risquad_ctrl.sv] [file join $root model risquad_model.sv] \
-            [file join $root model risquad_model_tb.sv] 2>@1} message]} {
-        fail "iverilog failed: $message"
-    }
+            [file join $root model risquad_model_tb.sv] 2>@1} message]
+    cd $here
+    if {$failed} { fail "iverilog failed: $message" }
     return $image
 }
 
