@@ -481,5 +481,104 @@ check "bandpass figures of the ideal response" {
     expr {[near [value_of $text f0_mhz] 2.0 0.002] && [near [value_of $text q] 1.0 0.005]}
 }
 
+puts "flow figures from written metrics"
+source [file join $root benches flow.tcl]
+# Route and final metrics of one run; slacks are setup and hold at slow, then at fast
+proc flow_metrics {folder drc antenna slacks} {
+    lassign $slacks setup_slow hold_slow setup_fast hold_fast
+    write_file [file join $folder 5_2_route.json] "{
+\t\"detailedroute__route__drc_errors__iter:0\": 7,
+\t\"detailedroute__route__drc_errors\": $drc,
+\t\"detailedroute__antenna_diodes_count\": 0,
+\t\"detailedroute__antenna__violating__nets\": $antenna,
+\t\"detailedroute__antenna__violating__pins\": 9
+}
+"
+    write_file [file join $folder 6_report.json] "{
+\t\"finish__timing__setup__ws\": [expr {min($setup_slow, $setup_fast)}],
+\t\"finish__timing__hold__ws\": [expr {min($hold_slow, $hold_fast)}],
+\t\"finish__timing__setup__ws__corner:slow\": $setup_slow,
+\t\"finish__timing__hold__ws__corner:slow\": $hold_slow,
+\t\"finish__timing__setup__ws__corner:fast\": $setup_fast,
+\t\"finish__timing__hold__ws__corner:fast\": $hold_fast
+}
+"
+}
+check "flow adds DRC and antenna violations" {
+    set folder [fresh flow_count]
+    flow_metrics $folder 2 1 {1.761 0.961841 3.34121 0.322408}
+    expr {[dict get [flow::figures $folder] route_violations] == 3}
+}
+check "flow takes setup at slow and hold at fast" {
+    set folder [fresh flow_known]
+    flow_metrics $folder 0 0 {0.75 0.961841 3.34121 0.322408}
+    set figures [flow::figures $folder]
+    expr {[dict get $figures route_violations] == 0
+        && [near [dict get $figures slack_slow_ns] 0.75 1e-9]
+        && [near [dict get $figures slack_fast_ns] 0.322408 1e-9]}
+}
+check "flow takes hold at slow and setup at fast" {
+    set folder [fresh flow_swapped]
+    flow_metrics $folder 0 0 {1.5 0.25 0.6 2.0}
+    set figures [flow::figures $folder]
+    expr {[near [dict get $figures slack_slow_ns] 0.25 1e-9] && [near [dict get $figures slack_fast_ns] 0.6 1e-9]}
+}
+check "flow keeps the sign of a negative slack" {
+    set folder [fresh flow_negative]
+    flow_metrics $folder 0 0 {-0.4 0.2 1.0 0.3}
+    near [dict get [flow::figures $folder] slack_slow_ns] -0.4 1e-9
+}
+check "flow without route metrics fails" {
+    set folder [fresh flow_missing]
+    flow_metrics $folder 0 0 {1.0 0.5 2.0 0.3}
+    file delete [file join $folder 5_2_route.json]
+    refuses {no metrics file*5_2_route.json} { flow::figures $folder }
+}
+check "flow without an antenna count fails" {
+    set folder [fresh flow_no_antenna]
+    flow_metrics $folder 0 0 {1.0 0.5 2.0 0.3}
+    set path [file join $folder 5_2_route.json]
+    write_file $path [string map {antenna__violating__nets antenna__nets} [bench::read_text $path]]
+    refuses {*has no detailedroute__antenna__violating__nets} { flow::figures $folder }
+}
+check "flow without a corner's hold slack fails" {
+    set folder [fresh flow_no_hold]
+    flow_metrics $folder 0 0 {1.0 0.5 2.0 0.3}
+    set path [file join $folder 6_report.json]
+    write_file $path [string map {hold__ws__corner:fast hold__ws__corner:ff} [bench::read_text $path]]
+    refuses {*has no finish__timing__hold__ws__corner:fast} { flow::figures $folder }
+}
+check "flow with truncated metrics fails" {
+    set folder [fresh flow_truncated]
+    flow_metrics $folder 0 0 {1.0 0.5 2.0 0.3}
+    set path [file join $folder 6_report.json]
+    write_file $path [string range [bench::read_text $path] 0 80]
+    refuses {can't parse*} { flow::figures $folder }
+}
+check "flow with a word for a slack fails" {
+    set folder [fresh flow_word]
+    flow_metrics $folder 0 0 {1.0 0.5 2.0 0.3}
+    set path [file join $folder 6_report.json]
+    write_file $path [string map {": 2.0" ": \"n/a\""} [bench::read_text $path]]
+    refuses {*is not a number*} { flow::figures $folder }
+}
+check "flow with an untimed corner fails" {
+    set folder [fresh flow_untimed]
+    flow_metrics $folder 0 0 {1.0 1e+30 2.0 1e+30}
+    refuses {*no path was timed} { flow::figures $folder }
+}
+check "flow with a fractional violation count fails" {
+    set folder [fresh flow_fraction]
+    flow_metrics $folder 0.5 0 {1.0 0.5 2.0 0.3}
+    refuses {*is not a count*} { flow::figures $folder }
+}
+check "flow with corners that miss the flow's own worst fails" {
+    set folder [fresh flow_mismatch]
+    flow_metrics $folder 0 0 {1.0 0.5 2.0 0.3}
+    set path [file join $folder 6_report.json]
+    write_file $path [string map {"\"finish__timing__setup__ws\": 1.0" "\"finish__timing__setup__ws\": 0.5"} [bench::read_text $path]]
+    refuses {worst setup slack*} { flow::figures $folder }
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,7 @@
+# Slack of each corner
+# Record setup and hold of every corner apart, because the flow's own metrics
+# give only the worst over all corners.
+foreach corner $::env(CORNERS) {
+  utl::metric_float "timing__setup__ws__corner:$corner" [sta::worst_slack -corner $corner -max]
+  utl::metric_float "timing__hold__ws__corner:$corner" [sta::worst_slack -corner $corner -min]
+}
