@@ -481,5 +481,29 @@ check "bandpass figures of the ideal response" {
     expr {[near [value_of $text f0_mhz] 2.0 0.002] && [near [value_of $text q] 1.0 0.005]}
 }
 
+puts "decoder testbench results"
+source [file join $root tools logic.tcl]
+set fails "FAIL sel 100, en 1 (allpass) c_x2: reads 0, table 1\nFAIL sel 100, en 1 (allpass) cb_x2: reads 1, table 0\n"
+check "result line with two failures" {
+    set result [logic::result "routing: 176 checks, 2 failures\n${fails}logic_tb: 264 checks, 2 failures\n"]
+    expr {[dict get $result checks] == 264 && [dict get $result failures] == 2}
+}
+check "result line with no failures" {
+    set result [logic::result "pass sel 000, en 1 (lowpass) c_p: reads 0, table 0\nlogic_tb: 3 checks, 0 failures\n"]
+    expr {[dict get $result checks] == 3 && [dict get $result failures] == 0}
+}
+check "missing result line is refused" { refuses {*no result line*} { logic::result "routing: 176 checks, 0 failures\n" } }
+check "empty log is refused" { refuses {*no result line*} { logic::result "" } }
+check "garbled result line is refused" { refuses {*garbled*} { logic::result "logic_tb: 264 checks, two failures\n" } }
+check "cut result line is refused" { refuses {*garbled*} { logic::result "logic_tb: 264 checks, 0 fai" } }
+check "two result lines are refused" {
+    refuses {*2 result lines*} { logic::result "logic_tb: 264 checks, 0 failures\nlogic_tb: 264 checks, 0 failures\n" }
+}
+check "failures unlike the FAIL lines are refused" {
+    refuses {*counts 0 failures, the log 2*} { logic::result "${fails}logic_tb: 264 checks, 0 failures\n" }
+}
+check "more failures than checks are refused" { refuses {*3 failures in 2 checks*} { logic::result "logic_tb: 2 checks, 3 failures\n" } }
+check "no checks are refused" { refuses {*no checks*} { logic::result "logic_tb: 0 checks, 0 failures\n" } }
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
