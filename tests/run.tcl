@@ -648,6 +648,8 @@ check "ideal model passes DC in lowpass with OUTN opposite OUTP, and is silent w
     set turn [expr {([lindex [dict get $low ph_n] 0] - [lindex [dict get $low ph_p] 0]) * 180 / $pi}]
     expr {[near [lindex [dict get $low mag_p] 0] 1.0 0.01] && [near [lindex [dict get $low mag_n] 0] 1.0 0.01]
           && [near [expr {abs(fmod($turn, 360.0))}] 180 2] && [lindex [dict get $off mag_p] 0] == 0 && [lindex [dict get $off mag_n] 0] == 0}
+}
+
 puts "flow figures from written metrics"
 source [file join $root benches flow.tcl]
 # Route and final metrics of one run; slacks are setup and hold at slow, then at fast
