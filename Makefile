@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/risquad.toml
 SIM_RUN := build/signoff/risquad.sim.func/spec/func/tt
 
-.PHONY: all netlists decoder layout layout-plots sim allpass-peak model-records test clean
+.PHONY: all netlists decoder layout layout-plots sim allpass-peak model-records datasheet test clean
 
 all: netlists decoder layout
 
@@ -66,6 +66,13 @@ model-records: all
 	    signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
 	done
 	tclsh tools/model_records.tcl build/model $(MODEL_CORNERS)
+
+# Datasheet tables, README results and plots from the runs in build/signoff of
+# both configurations; RUN_NAME names them, e.g. "the signoff run of commit abc1234"
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "make datasheet needs RUN_NAME"; exit 1; }
+	tclsh tools/datasheet_plots.tcl build/signoff/risquad doc/plots
+	tclsh tools/datasheet.tcl build/signoff/risquad build/signoff/cdta "$(RUN_NAME)"
 
 test: all
 	tclsh tests/run.tcl

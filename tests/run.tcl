@@ -773,5 +773,90 @@ check "failures unlike the FAIL lines are refused" {
 check "more failures than checks are refused" { refuses {*3 failures in 2 checks*} { logic::result "logic_tb: 2 checks, 3 failures\n" } }
 check "no checks are refused" { refuses {*no checks*} { logic::result "logic_tb: 0 checks, 0 failures\n" } }
 
+# Datasheet tables
+puts "datasheet tables"
+source [file join $root tools datasheet.tcl]
+set sheet_rows {# rows
+[[spec]]
+name = "bp_q"
+about = "Bandpass Q"
+figure = "ac_bp.q"
+min = 0.8
+max = 1.25
+
+[[goal]]
+figure = "ratio"
+max = 1.2
+
+[[spec]]
+name = "noise_integral"
+about = "Output noise"
+figure = "noise.out_rms_na"
+unit = "nA"
+stretch = true
+
+[[bench]]
+name = "ac_bp"
+}
+check "configuration rows read with their limits, goals and benches left out" {
+    set rows [sheet::read_rows $sheet_rows]
+    expr {[llength $rows] == 2 && [dict get [lindex $rows 0] max] == 1.25 && [dict get [lindex $rows 1] unit] eq "nA"
+          && [sheet::limit [lindex $rows 0]] eq "0.8 to 1.25" && [sheet::limit [lindex $rows 1]] eq "none"}
+}
+check "configuration row without a figure fails" {
+    refuses {*without a name or figure*} { sheet::read_rows "\[\[spec\]\]\nname = \"x\"\n" }
+}
+set sheet_values "row,where,value,unit,netlist
+bp_q,tt,1.04,,schematic
+bp_q,slow,1.02,,schematic
+offset_outp,tt sample 1,-4.97,uA,schematic
+offset_outp,tt sample 2,4.93,uA,schematic
+offset_outp,tt sample 3,0.5,uA,schematic
+"
+check "values grouped by corner, with the range of several samples" {
+    set values [sheet::read_values $sheet_values]
+    expr {[sheet::at_corner [dict get $values bp_q] slow] eq "1.02" && [sheet::at_corner [dict get $values bp_q] fast] eq ""
+          && [sheet::at_corner [dict get $values offset_outp] tt] eq "-4.97 to 4.93"}
+}
+check "range of samples is the same in either order" {
+    set forward [sheet::at_corner {{tt 3 {} s} {tt -2 {} s}} tt]
+    set backward [sheet::at_corner {{tt -2 {} s} {tt 3 {} s}} tt]
+    expr {$forward eq "-2 to 3" && $backward eq "-2 to 3"}
+}
+check "values table with a garbled line fails" {
+    refuses {*has no number*} { sheet::read_values "row,where,value,unit,netlist\nbp_q,tt,one,,schematic\n" }
+}
+check "values table with another header fails" {
+    refuses {*header*} { sheet::read_values "name,value\nbp_q,1\n" }
+}
+check "status from the verdict where signoff judged the row, else from the limits" {
+    set rows [sheet::read_rows $sheet_rows]
+    set verdicts {bp_q {fail 1}}
+    set q [sheet::status [lindex $rows 0] {{tt 1.3 {} s}} $verdicts]
+    set missed [sheet::status [dict replace [lindex $rows 0] name other] {{tt 1.3 {} s} {slow 1.0 {} s}} {}]
+    set met [sheet::status [dict replace [lindex $rows 0] name other] {{tt 1.0 {} s}} {}]
+    set printed [sheet::status [lindex $rows 1] {{tt 132 nA s}} {}]
+    expr {$q eq "open" && $missed eq "missed" && $met eq "met" && $printed eq "printed"}
+}
+check "device areas of a netlist, one of mult and m counted" {
+    set areas [sheet::device_areas {XM1 d g s b sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
++ sa=0 mult=2 m=2
+XR1 a b vss sky130_fd_pr__res_high_po W=1 L=11
+XC1 a vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=2
+Cwire a vss 20f}]
+    expr {[dict get $areas gate] == 16.0 && [dict get $areas resistor] == 11.0 && [dict get $areas mim] == 5000.0}
+}
+check "device without W fails" {
+    refuses {*no W and L*} { sheet::device_areas "XM1 d g s b sky130_fd_pr__nfet_01v8 L=2 nf=1" }
+}
+check "dynamic range of 106 nA rms under a 15 uA peak sine is 40 dB" {
+    near [sheet::dynamic_range 106.07] 40.0 0.01
+}
+check "cell areas read from a drawn report, and a report without them fails" {
+    set areas [sheet::drawn_areas {{"figures": {"cdta_gm.area_um2": 4135.9, "cdta_diff.area_um2": 10981.7, "spec.loop_margin": 83.8}}}]
+    expr {[dict get $areas cdta_gm] == 4135.9 && [dict size $areas] == 2
+          && [refuses {*no cell area*} { sheet::drawn_areas {{"figures": {"spec.loop_margin": 83.8}}} }]}
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

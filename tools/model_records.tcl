@@ -38,8 +38,13 @@ foreach corner $corners {
     # Every code and EN low from 10 kHz to 20 MHz, held to the shapes of the func bench
     set freqs [lsort -real -unique [concat [model::grid 1e4 2e7 20] [list 2e7 $f0 [expr {$f0 / 10.0}] [expr {$f0 * 10.0}]]]]
     foreach {code function} [concat $functions {8 mute}] {
-        set options [expr {$code == 8 ? {+en=0 +periods=1} : {+periods=1}}]
-        set label [expr {$code == 8 ? "EN low" : [format %03b $code]}]
+        if {$code == 8} {
+            set options {+en=0 +periods=1}
+            set label "EN low"
+        } else {
+            set options {+periods=1}
+            set label [format %03b $code]
+        }
         puts "model_records: $corner, $label $function"
         set data [model::response $root $svh [expr {$code == 8 ? 1 : $code}] $freqs $options]
         dict set data freq [dict get $data frequency]
