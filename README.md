@@ -75,6 +75,8 @@ make sim            # build, then run the whole filter at typical in all select 
 make test           # build and run the measurement tests
 make allpass-peak   # record all-pass at 0.71 f0 and 15 uA peak at slow
 make layout-plots   # extract the drawn cells and picture them in doc/plots
+make model-records  # every code through the real-number model at each corner
+make datasheet RUN_NAME="..."  # datasheet tables, README results and plots from build/signoff
 ```
 
 `make` alone builds everything from source: xschem netlists of the leaf cells
@@ -107,6 +109,8 @@ You need these on the PATH, with the sky130A PDK at `$PDK_ROOT/sky130A`:
 | magic, netgen, klayout | drawing, checking and extracting the CDTA core (klayout also pictures it) |
 | ngspice | every simulation |
 | yosys (with read_slang) | synthesising the decoder |
+| iverilog, vvp (Icarus Verilog) | the real-number model, the decoder bench and the reset test |
+| openroad, with the stock OpenROAD flow at `$FLOW_HOME` | placing and routing the decoder on sky130hd |
 | tclsh with tcllib | the decoder netlist writer, bench figures and tests |
 | gnuplot | the response plot of `make sim` |
 
@@ -121,8 +125,10 @@ missing.
 | `spice/` | hand-written upper levels: `cdta.spice` and `risquad.spice` |
 | `layout/` | one Magic Tcl script a drawn cell (`cdta_diff.tcl`, `cdta_gm.tcl`), placing the kit's devices; `make layout` builds them |
 | `rtl/`, `synth/` | the select decoder and its Yosys script |
-| `benches/` | ngspice testbenches and the loop-gain command bench |
-| `tools/` | the decoder netlist writer (`json2spice.tcl`), bench helpers and figures (`bench.tcl`, `measure.tcl`, `figures.tcl`), the response plot |
-| `tests/` | measurement tests; `tests/cases/` holds ideal responses written by `make_ideal.tcl` |
+| `model/` | the real-number SystemVerilog model of the whole filter and its sine-sweep testbench |
+| `flow/` | the decoder's configuration, constraints and slack hook for the stock OpenROAD flow |
+| `benches/` | ngspice testbenches, the command benches (loop gain, start-up, model, flow) and the decoder's SystemVerilog testbenches |
+| `tools/` | the decoder netlist writer (`json2spice.tcl`), bench helpers and figures (`bench.tcl`, `measure.tcl`, `figures.tcl`, `model.tcl`, `logic.tcl`), the response plot, the model records and the datasheet generators |
+| `tests/` | measurement tests; `tests/cases/` holds ideal responses written by `make_ideal.tcl` and the planted faults' patches |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, design review, design notes and plots |
