@@ -36,7 +36,7 @@ foreach corner $corners {
     report [format "%s: model bandpass f0 %.4f MHz, Q %.3f" $corner [expr {$f0 / 1e6}] [dict get $bandpass q]]
 
     # Every code and EN low from 10 kHz to 20 MHz, held to the shapes of the func bench
-    set freqs [lsort -real -unique [concat [model::grid 1e4 2e7 20] [list 2e7 $f0 [expr {$f0 / 10.0}] [expr {$f0 * 10.0}]]]]
+    set freqs [lsort -real -unique [concat [model::grid 1e4 2e7 20] [list 2e7 $f0 [expr {$f0 / 10.0}] [expr {$f0 * 10.0}] [expr {$f0 * 10.5}]]]]
     foreach {code function} [concat $functions {8 mute}] {
         if {$code == 8} {
             set options {+en=0 +periods=1}
