@@ -53,10 +53,13 @@ proc deck {name cases step stop read} {
         append text "Ikick_cascode_$case x${case}_ref.xdut.xbias.pcb 0 pwl($kick)\n"
     }
     append text "Ven_edge en_edge 0 pwl(0 0 10u 0 10.001u {vdd})\n"
-    append text ".control\ntran $step $stop 0 $step\n[join $measures \n]\n"
-    append text "print [join $names] > [file join $folder currents_$name.txt]\n"
-    append text "set wr_singlescale\nset wr_vecnames\nlet supply = v(supply_[lindex $cases 0])\n"
-    append text "let bias = i(v.x[lindex $cases 0].xdut.vmeter_ib_gm)\nwrdata [file join $folder wave_$name.txt] supply bias\n.endc\n.end\n"
+    append text ".control\ntran $step $stop 0 $step\n"
+
+    # Keep the first case's waveforms before the measures, whose results
+    # take the names of its supply nodes
+    append text "let supply = v(supply_[lindex $cases 0])\nlet bias = i(v.x[lindex $cases 0].xdut.vmeter_ib_gm)\n"
+    append text "[join $measures \n]\nprint [join $names] > [file join $folder currents_$name.txt]\n"
+    append text "set wr_singlescale\nset wr_vecnames\nwrdata [file join $folder wave_$name.txt] supply bias\n.endc\n.end\n"
     set path [file join $folder startup_$name.sp]
     write_text $path $text
     return $path

@@ -858,5 +858,13 @@ check "cell areas read from a drawn report, and a report without them fails" {
           && [refuses {*no cell area*} { sheet::drawn_areas {{"figures": {"spec.loop_margin": 83.8}}} }]}
 }
 
+check "goals read from a configuration" {
+    set goals [sheet::read_goals $sheet_rows]
+    expr {[llength $goals] == 1 && [dict get [lindex $goals 0] figure] eq "ratio" && [sheet::limit [lindex $goals 0]] eq "at most 1.2"}
+}
+check "areas grouped by thousands" {
+    expr {[sheet::grouped 72046.4] eq "72,046" && [sheet::grouped 999] eq "999" && [sheet::grouped 1234567] eq "1,234,567"}
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -44,6 +44,28 @@ proc sheet::read_rows {text} {
     return $rows
 }
 
+# Goals of a configuration: figure, min and max of every [[goal]] block
+proc sheet::read_goals {text} {
+    set goals {}
+    set goal {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$inside} { lappend goals $goal }
+            set inside [expr {$line eq {[[goal]]}}]
+            set goal {}
+            continue
+        }
+        if {!$inside || $line eq "" || [string match #* $line]} continue
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} { fail "unreadable line '$line'" }
+        if {[regexp {^"(.*)"$} $value -> inner]} { set value $inner }
+        dict set goal $key $value
+    }
+    if {$inside} { lappend goals $goal }
+    return $goals
+}
+
 # values.csv: row name to a list of {where value unit netlist}
 proc sheet::read_values {text} {
     set lines [split [string trim $text] \n]
@@ -80,21 +102,27 @@ proc sheet::number {value} {
     return $text
 }
 
+# Whole number with thousands separated by commas
+proc sheet::grouped {value} {
+    set text [format %.0f $value]
+    while {[regsub {^(-?\d+)(\d{3})} $text {\1,\2} text]} {}
+    return $text
+}
+
 # Limit as the configuration gives it
 proc sheet::limit {row} {
-    set unit [expr {[dict exists $row unit] ? " [unit [dict get $row unit]]" : ""}]
     if {[dict exists $row min] && [dict exists $row max]} {
-        return "[dict get $row min] to [dict get $row max]$unit"
+        return "[dict get $row min] to [dict get $row max]"
     } elseif {[dict exists $row min]} {
-        return "at least [dict get $row min]$unit"
+        return "at least [dict get $row min]"
     } elseif {[dict exists $row max]} {
-        return "at most [dict get $row max]$unit"
+        return "at most [dict get $row max]"
     }
     return "none"
 }
 
 proc sheet::unit {unit} {
-    return [string map {uA µA uA/V µA/V Ohm Ω pA/rtHz pA/√Hz deg °} $unit]
+    return [string map {uA/V µA/V uA µA Ohm Ω pA/rtHz pA/√Hz deg °} $unit]
 }
 
 # Status of a row: signoff's verdict where it judged the row, else the row's
@@ -135,10 +163,20 @@ proc sheet::verdicts {report} {
     set data [json::json2dict $report]
     if {![dict exists $data checks spec items]} { fail "the report has no spec check" }
     set verdicts {}
-    foreach item [dict get $data checks spec items] {
-        dict set verdicts [dict get $item name] [list [dict get $item status] [dict exists $item pending]]
+    foreach check {spec goals} {
+        if {![dict exists $data checks $check items]} continue
+        foreach item [dict get $data checks $check items] {
+            dict set verdicts [dict get $item name] [list [dict get $item status] [dict exists $item pending]]
+        }
     }
     return $verdicts
+}
+
+# Figures of a report, by name
+proc sheet::figures {report} {
+    set data [json::json2dict $report]
+    if {![dict exists $data figures]} { fail "the report has no figures" }
+    return [dict get $data figures]
 }
 
 # Area of each drawn cell from the report of the drawn configuration
@@ -218,7 +256,7 @@ proc sheet::main {argv} {
         puts stderr "usage: tclsh tools/datasheet.tcl RUN_FOLDER DRAWN_RUN_FOLDER 'RUN NAME'"
         exit 2
     }
-    lassign $argv run drawn name
+    lassign $argv run drawn run_name
     set root [file normalize [file join [file dirname [info script]] ..]]
 
     set rows [concat [read_rows [read_file [file join $root signoff risquad.limits.toml]]] \
@@ -236,12 +274,26 @@ proc sheet::main {argv} {
         set cells {}
         foreach corner $corners {
             set cell [at_corner $entries $corner]
-            lappend cells [expr {$cell eq "" ? "not run" : $cell}]
+            lappend cells [expr {$cell eq "" ? "—" : $cell}]
         }
         set about [dict get $row about]
+        set unit [expr {[dict exists $row unit] ? [unit [dict get $row unit]] : ""}]
         set status [status $row $entries $verdicts]
-        lappend table [concat [list $about [limit $row]] $cells [list [view [dict get $row figure]] $status]]
-        lappend readme [concat [list $about [limit $row]] $cells [list $status]]
+        lappend table [concat [list $about [limit $row] $unit] $cells [list [view [dict get $row figure]] $status]]
+        lappend readme [concat [list $about [limit $row] $unit] $cells [list $status]]
+    }
+
+    # Goals over all corners, from the run's figures
+    set figures [figures [read_file [file join $run report.json]]]
+    foreach goal [read_goals [read_file [file join $root signoff risquad.limits.toml]]] {
+        set name [dict get $goal figure]
+        if {![dict exists $figures $name]} { fail "the run gives no figure $name" }
+        dict set goal name $name
+        dict set goal about "Goal $name ([dict get $goal value])"
+        set status [status $goal {} $verdicts]
+        set value [number [dict get $figures $name]]
+        lappend table [list [dict get $goal about] [limit $goal] "" "$value over the corners" "" "" "extracted core" $status]
+        lappend readme [list [dict get $goal about] [limit $goal] "" "$value over the corners" "" "" $status]
     }
 
     # Noise and dynamic range at each corner
@@ -257,20 +309,19 @@ proc sheet::main {argv} {
     set area_rows {}
     set core 0.0
     dict for {cell value} $drawn {
-        lappend area_rows [list $cell "[format %.0f $value] µm²" "extracted layout, cell boundary"]
+        lappend area_rows [list $cell "[grouped $value] µm²" "extracted layout, cell boundary"]
         set core [expr {$core + $value}]
     }
     set schematic 0.0
     foreach block {bias_cgm in_mux out_mirror} {
         set parts [device_areas [read_file [file join $root build xschem $block.spice]]]
         set area [expr {[dict get $parts gate] + [dict get $parts resistor] + [dict get $parts mim]}]
-        lappend area_rows [list $block "[format %.0f $area] µm²" [format "schematic devices: gate %.0f, resistor %.0f, MIM %.0f µm²" \
-            [dict get $parts gate] [dict get $parts resistor] [dict get $parts mim]]]
+        lappend area_rows [list $block "[grouped $area] µm²" "schematic devices: gate [grouped [dict get $parts gate]], resistor [grouped [dict get $parts resistor]], MIM [grouped [dict get $parts mim]] µm²"]
         set schematic [expr {$schematic + $area}]
     }
     set top [device_areas [read_file [file join $root spice risquad.spice]]]
-    lappend area_rows [list "C1 and C2" "[format %.0f [dict get $top mim]] µm²" "schematic devices: MIM"]
-    lappend area_rows [list "R" "[format %.0f [dict get $top resistor]] µm²" "schematic devices: res_high_po body"]
+    lappend area_rows [list "C1 and C2" "[grouped [dict get $top mim]] µm²" "schematic devices: MIM"]
+    lappend area_rows [list "R" "[grouped [dict get $top resistor]] µm²" "schematic devices: res_high_po body"]
     set drawn_devices 0.0
     foreach cell [dict keys $drawn] {
         set parts [device_areas [read_file [file join $root build xschem $cell.spice]]]
@@ -281,14 +332,14 @@ proc sheet::main {argv} {
 
     # Write the datasheet's tables
     set text ".. Generated by tools/datasheet.tcl from the signoff run named below. Do not edit.\n\n"
-    append text "The figures below come from $name.\n\n"
-    append text [rst_table "Every row at each corner" {24 14 12 12 12 14 10} \
-        {Row Limit tt slow fast View Status} $table]
+    append text "The figures below come from $run_name.\n\n"
+    append text [rst_table "Every row at each corner" {24 12 7 11 11 11 14 10} \
+        {Row Limit Unit tt slow fast View Status} $table]
     append text [rst_table "Output noise, bandpass, extracted core" {10 30 30 30} \
         [list Corner "Density at f0 (pA/√Hz)" "10 kHz to 20 MHz (nA rms)" "Dynamic range, 15 µA peak (dB)"] $noise]
     append text [rst_table "Area" {30 20 50} {Part Area Source} $area_rows]
-    append text [format "The drawn core takes %.0f µm², %.1f times the area of its own schematic devices. The other blocks' devices take %.0f µm² before spacing, guard rings and wiring. Scaled by the core's ratio, and with C1, C2 and R added as drawn plates, the whole IP comes to about %.0f µm² (an estimate, not a drawn figure).\n" \
-        $core $ratio $schematic $total]
+    append text [format "The drawn core takes %s µm², %.1f times the area of its own schematic devices. The other blocks' devices take %s µm² before spacing, guard rings and wiring. Scaled by the core's ratio, and with C1, C2 and R added as drawn plates, the whole IP comes to about %s µm² (an estimate, not a drawn figure).\n" \
+        [grouped $core] $ratio [grouped $schematic] [grouped [expr {round($total / 1000.0) * 1000}]]]
     set handle [open [file join $root doc datasheet_tables.rst] w]
     puts -nonewline $handle $text
     close $handle
@@ -302,7 +353,7 @@ proc sheet::main {argv} {
     set first [string first $begin $readme_text]
     set last [string first $end $readme_text]
     if {$first < 0 || $last < $first} { fail "README.md has no results markers" }
-    set block "$begin\n\nThe figures below come from $name.\n\n[markdown_table {Row Limit tt slow fast Status} $readme]\n$end"
+    set block "$begin\n\nThe figures below come from $run_name.\n\n[markdown_table {Row Limit Unit tt slow fast Status} $readme]\n$end"
     set readme_text [string replace $readme_text $first [expr {$last + [string length $end] - 1}] $block]
     set handle [open $path w]
     puts -nonewline $handle $readme_text
