@@ -195,6 +195,7 @@ puts [format "f0_model_mhz = %.6g" [expr {$f0_model / 1e6}]]
 puts [format "f0_err_pct = %.4g" [expr {abs($error)}]]
 foreach {figure name scale} {
     gm_us GM 1e6  alpha_p ALPHA_P 1  alpha_n ALPHA_N 1  alpha_pc ALPHA_PC 1  alpha_nc ALPHA_NC 1
+    t_gm_ns T_GM 1e9  t_p_ns T_P 1e9  t_n_ns T_N 1e9
     rp_ohm RP 1  rn_ohm RN 1  rz_mohm RZ 1e-6  rx_mohm RX 1e-6  r_kohm R 1e-3  c1_pf C1 1e12  c2_pf C2 1e12
     a_p A_P 1  a_x A_X 1  a_x2 A_X2 1  a_xn A_XN 1  a_zn A_ZN 1  g_outp G_OUTP 1  g_outn G_OUTN 1
 } {

@@ -9,6 +9,10 @@ module risquad_model #(
     parameter real ALPHA_N = 1.0,        // z from n
     parameter real ALPHA_PC = 1.0,       // zc from p
     parameter real ALPHA_NC = 1.0,       // zc from n
+    // lags of gm and of the p and n branches, s; one under LAG_FLOOR_NS is left out
+    parameter real T_GM = 0.0,
+    parameter real T_P = 0.0,
+    parameter real T_N = 0.0,
     // terminal impedances
     parameter real RP = 30.0,            // p input, ohm
     parameter real RN = 30.0,            // n input, ohm
@@ -39,7 +43,15 @@ module risquad_model #(
 
     localparam real H = STEP_NS * 1e-9;
 
-    real vz = 0.0, vx = 0.0, vp = 0.0, vn = 0.0;
+    // A lag shorter than 0.4 steps would leave the Runge-Kutta step's
+    // stable region, so it is taken as instant (under 0.36 deg at 2 MHz
+    // for a 1 ns step)
+    localparam real LAG_FLOOR = 0.4 * H;
+    localparam bit LAG_GM = T_GM >= LAG_FLOOR;
+    localparam bit LAG_P = T_P >= LAG_FLOOR;
+    localparam bit LAG_N = T_N >= LAG_FLOOR;
+
+    real vz = 0.0, vx = 0.0, jx = 0.0, jp = 0.0, jn = 0.0, vp = 0.0, vn = 0.0;
     real ga, gc, gd, u0 = 0.0, ip, in_n, iz, izc;
     logic c_p, c_x, c_x2, c_xn, c_zn, bias_en, live;
 
@@ -53,20 +65,48 @@ module risquad_model #(
 
     assign live = (bias_en === 1'b1);
 
-    // node currents for a state (vz, vx) and an input current u, with the
-    // copies Ia = ga*u into p, Ic = gc*u into X and Id = gd*u into Z
-    function automatic real dvz(input real z, input real x, input real u);
-        dvz = (ALPHA_P * ga * u - ALPHA_N * x / (R + RN) + gd * u - z / RZ) / C2;
+    // Node and branch equations for a state (vz, vx, jx, jp, jn) and an input
+    // current u, with the copies Ia = ga*u into p, Ic = gc*u into X and
+    // Id = gd*u into Z. jx is the transconductor's current into X, jp and jn
+    // the p and n branch currents that reach z. A lag left out makes its
+    // branch current follow at once.
+    function automatic real x_current(input real z, input real j);
+        x_current = LAG_GM ? j : GM * z;
     endfunction
 
-    function automatic real dvx(input real z, input real x, input real u);
-        dvx = (GM * z - x / RX - x / (R + RN) + gc * u) / C1;
+    function automatic real p_current(input real u, input real j);
+        p_current = LAG_P ? j : ALPHA_P * ga * u;
+    endfunction
+
+    function automatic real n_current(input real x, input real j);
+        n_current = LAG_N ? j : ALPHA_N * x / (R + RN);
+    endfunction
+
+    function automatic real dvz(input real z, input real x, input real p, input real n, input real u);
+        dvz = (p_current(u, p) - n_current(x, n) + gd * u - z / RZ) / C2;
+    endfunction
+
+    function automatic real dvx(input real z, input real x, input real j, input real u);
+        dvx = (x_current(z, j) - x / RX - x / (R + RN) + gc * u) / C1;
+    endfunction
+
+    function automatic real djx(input real z, input real j);
+        djx = LAG_GM ? (GM * z - j) / T_GM : 0.0;
+    endfunction
+
+    function automatic real djp(input real u, input real j);
+        djp = LAG_P ? (ALPHA_P * ga * u - j) / T_P : 0.0;
+    endfunction
+
+    function automatic real djn(input real x, input real j);
+        djn = LAG_N ? (ALPHA_N * x / (R + RN) - j) / T_N : 0.0;
     endfunction
 
     // classical Runge-Kutta step, the input taken as a straight line
     // between the last step and this one
     always #(STEP_NS) begin : step
-        real k1z, k1x, k2z, k2x, k3z, k3x, k4z, k4x, um;
+        real k1z, k1x, k1g, k1p, k1n, k2z, k2x, k2g, k2p, k2n;
+        real k3z, k3x, k3g, k3p, k3n, k4z, k4x, k4g, k4p, k4n, um;
 
         ga = c_p === 1'b1 ? A_P : 0.0;
         gc = (c_x === 1'b1 ? A_X : 0.0) + (c_x2 === 1'b1 ? A_X2 : 0.0) + (c_xn === 1'b1 ? A_XN : 0.0);
@@ -74,20 +114,38 @@ module risquad_model #(
         um = 0.5 * (u0 + iin);
 
         if (live) begin
-            k1z = dvz(vz, vx, u0);
-            k1x = dvx(vz, vx, u0);
-            k2z = dvz(vz + 0.5 * H * k1z, vx + 0.5 * H * k1x, um);
-            k2x = dvx(vz + 0.5 * H * k1z, vx + 0.5 * H * k1x, um);
-            k3z = dvz(vz + 0.5 * H * k2z, vx + 0.5 * H * k2x, um);
-            k3x = dvx(vz + 0.5 * H * k2z, vx + 0.5 * H * k2x, um);
-            k4z = dvz(vz + H * k3z, vx + H * k3x, iin);
-            k4x = dvx(vz + H * k3z, vx + H * k3x, iin);
+            k1z = dvz(vz, vx, jp, jn, u0);
+            k1x = dvx(vz, vx, jx, u0);
+            k1g = djx(vz, jx);
+            k1p = djp(u0, jp);
+            k1n = djn(vx, jn);
+            k2z = dvz(vz + 0.5 * H * k1z, vx + 0.5 * H * k1x, jp + 0.5 * H * k1p, jn + 0.5 * H * k1n, um);
+            k2x = dvx(vz + 0.5 * H * k1z, vx + 0.5 * H * k1x, jx + 0.5 * H * k1g, um);
+            k2g = djx(vz + 0.5 * H * k1z, jx + 0.5 * H * k1g);
+            k2p = djp(um, jp + 0.5 * H * k1p);
+            k2n = djn(vx + 0.5 * H * k1x, jn + 0.5 * H * k1n);
+            k3z = dvz(vz + 0.5 * H * k2z, vx + 0.5 * H * k2x, jp + 0.5 * H * k2p, jn + 0.5 * H * k2n, um);
+            k3x = dvx(vz + 0.5 * H * k2z, vx + 0.5 * H * k2x, jx + 0.5 * H * k2g, um);
+            k3g = djx(vz + 0.5 * H * k2z, jx + 0.5 * H * k2g);
+            k3p = djp(um, jp + 0.5 * H * k2p);
+            k3n = djn(vx + 0.5 * H * k2x, jn + 0.5 * H * k2n);
+            k4z = dvz(vz + H * k3z, vx + H * k3x, jp + H * k3p, jn + H * k3n, iin);
+            k4x = dvx(vz + H * k3z, vx + H * k3x, jx + H * k3g, iin);
+            k4g = djx(vz + H * k3z, jx + H * k3g);
+            k4p = djp(iin, jp + H * k3p);
+            k4n = djn(vx + H * k3x, jn + H * k3n);
             vz = vz + H / 6.0 * (k1z + 2.0 * k2z + 2.0 * k3z + k4z);
             vx = vx + H / 6.0 * (k1x + 2.0 * k2x + 2.0 * k3x + k4x);
+            jx = jx + H / 6.0 * (k1g + 2.0 * k2g + 2.0 * k3g + k4g);
+            jp = jp + H / 6.0 * (k1p + 2.0 * k2p + 2.0 * k3p + k4p);
+            jn = jn + H / 6.0 * (k1n + 2.0 * k2n + 2.0 * k3n + k4n);
         end else begin
             // EN low turns the bias off, so Z and X hold no signal
             vz = 0.0;
             vx = 0.0;
+            jx = 0.0;
+            jp = 0.0;
+            jn = 0.0;
         end
 
         // terminal currents and the output copies
@@ -96,8 +154,8 @@ module risquad_model #(
         in_n = vx / (R + RN);
         vp = RP * ip;
         vn = RN * in_n;
-        iz = ALPHA_P * ip - ALPHA_N * in_n;
-        izc = ALPHA_PC * ip - ALPHA_NC * in_n;
+        iz = p_current(iin, jp) - n_current(vx, jn);
+        izc = ALPHA_PC / ALPHA_P * p_current(iin, jp) - ALPHA_NC / ALPHA_N * n_current(vx, jn);
         outp = live ? G_OUTP * izc : 0.0;
         outn = live ? G_OUTN * izc : 0.0;
     end

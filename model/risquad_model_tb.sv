@@ -15,6 +15,7 @@ module risquad_model_tb;
 
     risquad_model #(
         .GM(GM), .ALPHA_P(ALPHA_P), .ALPHA_N(ALPHA_N), .ALPHA_PC(ALPHA_PC), .ALPHA_NC(ALPHA_NC),
+        .T_GM(T_GM), .T_P(T_P), .T_N(T_N),
         .RP(RP), .RN(RN), .RZ(RZ), .RX(RX), .R(R), .C1(C1), .C2(C2),
         .A_P(A_P), .A_X(A_X), .A_X2(A_X2), .A_XN(A_XN), .A_ZN(A_ZN),
         .G_OUTP(G_OUTP), .G_OUTN(G_OUTN), .STEP_NS(STEP_NS)
@@ -53,8 +54,8 @@ module risquad_model_tb;
         if (!$value$plusargs("sel=%d", code)) code = 1;
         if (!$value$plusargs("en=%d", enable)) enable = 1;
         if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 1e-6;
-        if (!$value$plusargs("settle_ns=%f", settle_ns)) settle_ns = 3000.0;
-        if (!$value$plusargs("periods=%d", periods)) periods = 4;
+        if (!$value$plusargs("settle_ns=%f", settle_ns)) settle_ns = 2000.0;
+        if (!$value$plusargs("periods=%d", periods)) periods = 2;
         if (!$value$plusargs("list=%s", list_path)) $fatal(1, "no +list= frequency list");
         if (!$value$plusargs("out=%s", out_path)) $fatal(1, "no +out= result file");
         wave = 0;

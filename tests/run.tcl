@@ -591,7 +591,8 @@ check "model parameters from block figures of a known filter" {
     set p [model::parameters $known_gm $known_diff $known_mux $known_out $known_rc $known_low 2e6]
     expr {[near [dict get $p R] 4000 1e-6] && [near [dict get $p C1] 20e-12 1e-18] && [near [dict get $p C2] 20e-12 1e-18]
           && [near [dict get $p GM] 2.5e-4 1e-12] && [near [dict get $p RZ] 2e6 1e-3] && [near [dict get $p RX] 2.5e6 1e-3]
-          && [dict get $p ALPHA_N] == 0.99 && [dict get $p RN] == 30 && [dict get $p A_ZN] == -0.52 && [dict get $p G_OUTN] == -1.99}
+          && [dict get $p ALPHA_N] == 0.99 && [dict get $p RN] == 30 && [dict get $p A_ZN] == -0.52 && [dict get $p G_OUTN] == -1.99
+          && [near [dict get $p T_GM] [expr {1e-7 / 2.5e-4 / $omega}] 1e-15] && [dict get $p T_N] == 0 && [dict get $p T_P] == 0}
 }
 check "model parameters with a garbled figure fail" {
     refuses {*not a real and imaginary pair*} {
@@ -624,8 +625,8 @@ check "garbled model response fails" {
 
 # The model in Icarus with ideal blocks: f0 = 1/(2 pi R C) = 1.989 MHz, and
 # four times the gm doubles it
-proc ideal_model {folder gm} {
-    set parameters [dict create GM $gm ALPHA_P 1 ALPHA_N 1 ALPHA_PC 1 ALPHA_NC 1 RP 0 RN 0 RZ 1e15 RX 1e15 \
+proc ideal_model {folder gm {lag_n 0}} {
+    set parameters [dict create GM $gm ALPHA_P 1 ALPHA_N 1 ALPHA_PC 1 ALPHA_NC 1 T_GM 0 T_P 0 T_N $lag_n RP 0 RN 0 RZ 1e15 RX 1e15 \
         R 4000 C1 20e-12 C2 20e-12 A_P 0.5 A_X 0.5 A_X2 0.5 A_XN -0.5 A_ZN -0.5 G_OUTP 2 G_OUTN -2]
     return [write_file [file join $folder model_params.svh] [model::svh $parameters "ideal blocks for the tests"]]
 }
@@ -639,6 +640,13 @@ check "ideal model with four times the gm peaks at twice f0" {
     set folder [fresh model_gm4]
     set f0 [model::sweep $root $folder [ideal_model $folder 1e-3] 1 [model::grid 3e6 5e6 100]]
     near $f0 3.97887e6 0.01e6
+}
+check "a 3 ns lag in the n branch raises Q from 1 to about 1/(1 - 2 pi f0 T) = 1.039" {
+    set folder [fresh model_lag]
+    set response [model::response $root [ideal_model $folder 2.5e-4 3e-9] 1 [model::grid 0.8e6 5e6 100]]
+    set q [dict get [measure::bandpass [dict get $response frequency] [dict get $response mag_p]] q]
+    puts "  model Q [format %.4f $q]"
+    near $q 1.039 0.01
 }
 check "ideal model passes DC in lowpass with OUTN opposite OUTP, and is silent with EN low" {
     set folder [fresh model_lowpass]
