@@ -9,7 +9,7 @@ module risquad_model #(
     parameter real ALPHA_N = 1.0,        // z from n
     parameter real ALPHA_PC = 1.0,       // zc from p
     parameter real ALPHA_NC = 1.0,       // zc from n
-    // lags of gm and of the p and n branches, s; one under LAG_FLOOR_NS is left out
+    // lags of gm and of the n branch, and delay of the p branch, s
     parameter real T_GM = 0.0,
     parameter real T_P = 0.0,
     parameter real T_N = 0.0,
@@ -48,10 +48,21 @@ module risquad_model #(
     // for a 1 ns step)
     localparam real LAG_FLOOR = 0.4 * H;
     localparam bit LAG_GM = T_GM >= LAG_FLOOR;
-    localparam bit LAG_P = T_P >= LAG_FLOOR;
     localparam bit LAG_N = T_N >= LAG_FLOOR;
 
-    real vz = 0.0, vx = 0.0, jx = 0.0, jp = 0.0, jn = 0.0, vp = 0.0, vn = 0.0;
+    // The p copy is the direct path to z, which must hold its magnitude up
+    // to 10 f0, so its phase is a delay of the input rather than a lag
+    localparam integer HISTORY = 64;
+    localparam real DELAY_P = T_P / H;
+
+    real vz = 0.0, vx = 0.0, jx = 0.0, jn = 0.0, vp = 0.0, vn = 0.0;
+    real history [0:HISTORY-1];
+    integer newest = 0;
+
+    initial begin
+        if (DELAY_P > HISTORY - 2) $fatal(1, "risquad_model: T_P of %g s exceeds the input history", T_P);
+        for (int i = 0; i < HISTORY; i++) history[i] = 0.0;
+    end
     real ga, gc, gd, u0 = 0.0, ip, in_n, iz, izc;
     logic c_p, c_x, c_x2, c_xn, c_zn, bias_en, live;
 
@@ -65,25 +76,35 @@ module risquad_model #(
 
     assign live = (bias_en === 1'b1);
 
-    // Node and branch equations for a state (vz, vx, jx, jp, jn) and an input
-    // current u, with the copies Ia = ga*u into p, Ic = gc*u into X and
-    // Id = gd*u into Z. jx is the transconductor's current into X, jp and jn
-    // the p and n branch currents that reach z. A lag left out makes its
-    // branch current follow at once.
-    function automatic real x_current(input real z, input real j);
-        x_current = LAG_GM ? j : GM * z;
+    // Input current at a time 'back' steps before this step's end, on the
+    // straight line from the last step's input u0 to this step's u
+    function automatic real input_at(input real back, input real u);
+        integer whole;
+        real share, later, earlier;
+        if (back <= 0.0) return u;
+        if (back < 1.0) return u + back * (u0 - u);
+        whole = $rtoi(back);
+        share = back - whole;
+        later = history[(newest - whole + 1 + HISTORY) % HISTORY];
+        earlier = history[(newest - whole + HISTORY) % HISTORY];
+        return later + share * (earlier - later);
     endfunction
 
-    function automatic real p_current(input real u, input real j);
-        p_current = LAG_P ? j : ALPHA_P * ga * u;
+    // Node and branch equations for a state (vz, vx, jx, jn), the delayed
+    // input up of the p copy and the input u, with the copies Ia = ga*u into
+    // p, Ic = gc*u into X and Id = gd*u into Z. jx is the transconductor's
+    // current into X and jn the n branch current that reaches z. A lag left
+    // out makes its branch current follow at once.
+    function automatic real x_current(input real z, input real j);
+        x_current = LAG_GM ? j : GM * z;
     endfunction
 
     function automatic real n_current(input real x, input real j);
         n_current = LAG_N ? j : ALPHA_N * x / (R + RN);
     endfunction
 
-    function automatic real dvz(input real z, input real x, input real p, input real n, input real u);
-        dvz = (p_current(u, p) - n_current(x, n) + gd * u - z / RZ) / C2;
+    function automatic real dvz(input real z, input real x, input real n, input real up, input real u);
+        dvz = (ALPHA_P * ga * up - n_current(x, n) + gd * u - z / RZ) / C2;
     endfunction
 
     function automatic real dvx(input real z, input real x, input real j, input real u);
@@ -94,10 +115,6 @@ module risquad_model #(
         djx = LAG_GM ? (GM * z - j) / T_GM : 0.0;
     endfunction
 
-    function automatic real djp(input real u, input real j);
-        djp = LAG_P ? (ALPHA_P * ga * u - j) / T_P : 0.0;
-    endfunction
-
     function automatic real djn(input real x, input real j);
         djn = LAG_N ? (ALPHA_N * x / (R + RN) - j) / T_N : 0.0;
     endfunction
@@ -105,57 +122,56 @@ module risquad_model #(
     // classical Runge-Kutta step, the input taken as a straight line
     // between the last step and this one
     always #(STEP_NS) begin : step
-        real k1z, k1x, k1g, k1p, k1n, k2z, k2x, k2g, k2p, k2n;
-        real k3z, k3x, k3g, k3p, k3n, k4z, k4x, k4g, k4p, k4n, um;
+        real k1z, k1x, k1g, k1n, k2z, k2x, k2g, k2n;
+        real k3z, k3x, k3g, k3n, k4z, k4x, k4g, k4n, um, p0, pm, p1;
 
         ga = c_p === 1'b1 ? A_P : 0.0;
         gc = (c_x === 1'b1 ? A_X : 0.0) + (c_x2 === 1'b1 ? A_X2 : 0.0) + (c_xn === 1'b1 ? A_XN : 0.0);
         gd = c_zn === 1'b1 ? A_ZN : 0.0;
         um = 0.5 * (u0 + iin);
+        p0 = input_at(DELAY_P + 1.0, iin);
+        pm = input_at(DELAY_P + 0.5, iin);
+        p1 = input_at(DELAY_P, iin);
 
         if (live) begin
-            k1z = dvz(vz, vx, jp, jn, u0);
+            k1z = dvz(vz, vx, jn, p0, u0);
             k1x = dvx(vz, vx, jx, u0);
             k1g = djx(vz, jx);
-            k1p = djp(u0, jp);
             k1n = djn(vx, jn);
-            k2z = dvz(vz + 0.5 * H * k1z, vx + 0.5 * H * k1x, jp + 0.5 * H * k1p, jn + 0.5 * H * k1n, um);
+            k2z = dvz(vz + 0.5 * H * k1z, vx + 0.5 * H * k1x, jn + 0.5 * H * k1n, pm, um);
             k2x = dvx(vz + 0.5 * H * k1z, vx + 0.5 * H * k1x, jx + 0.5 * H * k1g, um);
             k2g = djx(vz + 0.5 * H * k1z, jx + 0.5 * H * k1g);
-            k2p = djp(um, jp + 0.5 * H * k1p);
             k2n = djn(vx + 0.5 * H * k1x, jn + 0.5 * H * k1n);
-            k3z = dvz(vz + 0.5 * H * k2z, vx + 0.5 * H * k2x, jp + 0.5 * H * k2p, jn + 0.5 * H * k2n, um);
+            k3z = dvz(vz + 0.5 * H * k2z, vx + 0.5 * H * k2x, jn + 0.5 * H * k2n, pm, um);
             k3x = dvx(vz + 0.5 * H * k2z, vx + 0.5 * H * k2x, jx + 0.5 * H * k2g, um);
             k3g = djx(vz + 0.5 * H * k2z, jx + 0.5 * H * k2g);
-            k3p = djp(um, jp + 0.5 * H * k2p);
             k3n = djn(vx + 0.5 * H * k2x, jn + 0.5 * H * k2n);
-            k4z = dvz(vz + H * k3z, vx + H * k3x, jp + H * k3p, jn + H * k3n, iin);
+            k4z = dvz(vz + H * k3z, vx + H * k3x, jn + H * k3n, p1, iin);
             k4x = dvx(vz + H * k3z, vx + H * k3x, jx + H * k3g, iin);
             k4g = djx(vz + H * k3z, jx + H * k3g);
-            k4p = djp(iin, jp + H * k3p);
             k4n = djn(vx + H * k3x, jn + H * k3n);
             vz = vz + H / 6.0 * (k1z + 2.0 * k2z + 2.0 * k3z + k4z);
             vx = vx + H / 6.0 * (k1x + 2.0 * k2x + 2.0 * k3x + k4x);
             jx = jx + H / 6.0 * (k1g + 2.0 * k2g + 2.0 * k3g + k4g);
-            jp = jp + H / 6.0 * (k1p + 2.0 * k2p + 2.0 * k3p + k4p);
             jn = jn + H / 6.0 * (k1n + 2.0 * k2n + 2.0 * k3n + k4n);
         end else begin
             // EN low turns the bias off, so Z and X hold no signal
             vz = 0.0;
             vx = 0.0;
             jx = 0.0;
-            jp = 0.0;
             jn = 0.0;
         end
 
         // terminal currents and the output copies
+        newest = (newest + 1) % HISTORY;
+        history[newest] = iin;
         u0 = iin;
-        ip = ga * iin;
+        ip = ga * p1;
         in_n = vx / (R + RN);
         vp = RP * ip;
         vn = RN * in_n;
-        iz = p_current(iin, jp) - n_current(vx, jn);
-        izc = ALPHA_PC / ALPHA_P * p_current(iin, jp) - ALPHA_NC / ALPHA_N * n_current(vx, jn);
+        iz = ALPHA_P * ip - n_current(vx, jn);
+        izc = ALPHA_PC * ip - ALPHA_NC / ALPHA_N * n_current(vx, jn);
         outp = live ? G_OUTP * izc : 0.0;
         outn = live ? G_OUTN * izc : 0.0;
     end

@@ -625,8 +625,8 @@ check "garbled model response fails" {
 
 # The model in Icarus with ideal blocks: f0 = 1/(2 pi R C) = 1.989 MHz, and
 # four times the gm doubles it
-proc ideal_model {folder gm {lag_n 0}} {
-    set parameters [dict create GM $gm ALPHA_P 1 ALPHA_N 1 ALPHA_PC 1 ALPHA_NC 1 T_GM 0 T_P 0 T_N $lag_n RP 0 RN 0 RZ 1e15 RX 1e15 \
+proc ideal_model {folder gm {lag_n 0} {delay_p 0}} {
+    set parameters [dict create GM $gm ALPHA_P 1 ALPHA_N 1 ALPHA_PC 1 ALPHA_NC 1 T_GM 0 T_P $delay_p T_N $lag_n RP 0 RN 0 RZ 1e15 RX 1e15 \
         R 4000 C1 20e-12 C2 20e-12 A_P 0.5 A_X 0.5 A_X2 0.5 A_XN -0.5 A_ZN -0.5 G_OUTP 2 G_OUTN -2]
     return [write_file [file join $folder model_params.svh] [model::svh $parameters "ideal blocks for the tests"]]
 }
@@ -647,6 +647,19 @@ check "a 3 ns lag in the n branch raises Q from 1 to about 1/(1 - 2 pi f0 T) = 1
     set q [dict get [measure::bandpass [dict get $response frequency] [dict get $response mag_p]] q]
     puts "  model Q [format %.4f $q]"
     near $q 1.039 0.01
+}
+check "a 5 ns delay of the p copy turns highpass by about 36 deg at 20 MHz and keeps its magnitude" {
+    set plain [model::response $root [ideal_model [fresh model_plain] 2.5e-4] 2 {2e7}]
+    set delayed [model::response $root [ideal_model [fresh model_delay] 2.5e-4 0 5e-9] 2 {2e7}]
+    set turn [expr {([lindex [dict get $delayed ph_p] 0] - [lindex [dict get $plain ph_p] 0]) * 180 / $pi}]
+    set ratio [expr {[lindex [dict get $delayed mag_p] 0] / [lindex [dict get $plain mag_p] 0]}]
+    puts [format "  turned %.1f deg, magnitude ratio %.3f" $turn $ratio]
+    expr {[near $turn -36 4] && [near $ratio 1.0 0.1]}
+}
+check "a p delay longer than the model's input history fails" {
+    refuses {*vvp failed*exceeds the input history*} {
+        model::response $root [ideal_model [fresh model_long_delay] 2.5e-4 0 1e-7] 2 {2e7}
+    }
 }
 check "ideal model passes DC in lowpass with OUTN opposite OUTP, and is silent with EN low" {
     set folder [fresh model_lowpass]
