@@ -130,8 +130,10 @@ extracted from its Magic layout, the other blocks as schematic transistors
 with estimated wire loads, and the decoder as the kit's transistor-level
 cells. "Model" figures compare the real-number model with that circuit. The
 decoder's figures come from its RTL, its synthesised netlist and its routed
-layout. A status of open means the row is not met and stands in
-signoff/pending with its reason.
+layout. A dash marks a corner at which the row is not run: the rows at
+typical only, the mismatch rows and the decoder's rows, whose flow times its
+own slow and fast libraries. A status of open means the row is not met and
+stands in signoff/pending with its reason.
 
 .. include:: datasheet_tables.rst
 
@@ -184,7 +186,8 @@ fixed 1 ns step, so it runs in Icarus Verilog and in any simulator that
 takes real ports.
 
 Its parameters are the blocks' own figures at a corner: gm, the tracking
-factors of the CDTA from p and n to z and zc, the p and n input resistances,
+factors of the CDTA from p and n to z and zc, the lags of gm and of the p and
+n branches, the p and n input resistances,
 the conductance and capacitance at nodes Z and X, R, C1 and C2, the mux copy
 gains and the output mirror gains. The defaults are the design values. The
 model bench takes them from block simulations at each corner and writes
@@ -193,7 +196,10 @@ them as an include, which `make model-records` keeps in
 against the circuit's at each corner.
 
 The model has no noise, no distortion and no supply or reference
-dependence. Use the tables for those.
+dependence. It carries the phase of gm and of the CDTA's n branch at 2 MHz
+as first-order lags and that of the p branch as a delay, so its Q follows the
+circuit's, but its bandstop notch depth is only a rough guide. Use the tables for notch depth, noise and
+distortion.
 
 Decoder
 -------
@@ -209,15 +215,17 @@ against a 100 MHz virtual clock with 30% of the period on each side.
 Limitations
 -----------
 
-- f0 is untrimmed and follows the kit's R·C, which spreads from about 0.75
-  to 1.35 of typical over the corners and -40 to 125 °C. The rows for the
-  highest and lowest f0 are open, and an on-chip trim is planned for a later
-  version.
-- The DC offset of OUTP and OUTN exceeds ±3 µA in some mismatch samples.
-- Supply ripple reaches OUTP at up to about 24 µA/V at 20 MHz. Keep the
-  analog supply clean in that band.
-- All-pass THD at a 15 µA peak input exceeds 1% at the slow and fast
-  corners. Bandpass THD at 10 µA peak is within its row.
+The table marks these rows open. Each stands in signoff/pending with what
+was tried.
 
-The table gives the figures of each open row, and signoff/pending records
-what was tried.
+- f0 is untrimmed and follows the kit's R·C. In the run named above (extracted
+  core) it spans 1.454 MHz (slow, 125 °C) to 2.652 MHz (fast, -40 °C), 0.74 to
+  1.35 of its typical value. An on-chip trim is planned for a later version.
+- The DC offset of OUTP and OUTN exceeds ±3 µA in some of the 30 mismatch
+  samples.
+- Supply ripple reaches OUTP at up to 23.9 µA/V (slow), peaking near 20 MHz.
+  Keep the analog supply clean in that band.
+- All-pass THD at a 15 µA peak input exceeds 1% at the slow and fast corners.
+  Bandpass THD at 10 µA peak is within its row.
+- The whole IP is not drawn yet. The area table gives the drawn core and an
+  estimate for the rest.

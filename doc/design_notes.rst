@@ -498,3 +498,212 @@ that reaches gpo through the same pb bias. With it and the larger filter
 capacitors, supply to OUTP read 27.4 µA/V at tt, against 20.8 µA/V with the
 capacitors alone in the copied run. That change was not taken either.
 
+
+Real-number model
+-----------------
+
+model/risquad_model.sv holds the node equations of the Topology section of
+the plan, with every block figure that the plan names: gm, the tracking
+factors from p and n to z and to zc, the p and n input resistances, the
+conductance and capacitance of nodes Z and X, R, C1, C2, the five copy gains
+of in_mux and the two gains of out_mirror. The model bench simulates the
+whole filter at the corner for its operating point and its bandpass f0, then
+each block alone with its own copy of bias_cgm (the other bias outputs held
+at their operating voltages) and its ports held at the same voltages. Each
+gain is the in-phase part at 2 MHz, and the quadrature parts of gm and of
+the p and n tracking factors give their lags. The quadrature parts of every
+admittance on Z and X go into C2 and C1, so the caps of the blocks, the
+wires and the resistor's body count into them. The top level's own R, C1, C2
+and wire loads are copied out of spice/risquad.spice into the passives deck,
+so the model follows the netlist.
+
+In the signoff run of commit 9235afe, and in `make model-records` on the
+same tree, the model bench (model against the extracted core) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Circuit f0
+     - Model f0
+     - Error
+     - gm
+     - αn
+     - Lags of gm, p, n
+     - C1, C2
+   * - tt
+     - 1.9616 MHz
+     - 1.9534 MHz
+     - -0.42%
+     - 247.2 µS
+     - 1.0015
+     - 0.85, 4.95, 3.14 ns
+     - 20.22, 20.40 pF
+   * - slow
+     - 1.5854 MHz
+     - 1.5776 MHz
+     - -0.49%
+     - 222.6 µS
+     - 0.9956
+     - 0.97, 5.95, 3.07 ns
+     - 22.62, 22.81 pF
+   * - fast
+     - 2.3997 MHz
+     - 2.3902 MHz
+     - -0.40%
+     - 266.2 µS
+     - 1.0019
+     - 0.79, 4.33, 3.19 ns
+     - 17.94, 18.12 pF
+
+The model's Q was 5% low
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model took only the in-phase parts of gm and of the tracking
+factors, so it left out the excess phase of the filter loop (at tt, -0.61°
+in gm, -2.26° in αn and -3.56° in αp at 2 MHz). Its Q read 0.985 at tt
+against 1.040 for the circuit, and its bandpass peak +0.08 dB against
++0.58 dB. Each of those three figures now also gives a time, T = -Im/(Re·ω)
+at 2 MHz (0.85, 3.14 and 4.95 ns at tt). The transconductor's current and
+the n branch current are first-order states behind their lags. A lag under
+0.4 of the 1 ns step would leave the Runge-Kutta step's stable region, so it
+is taken as instant. None of the three corners has one.
+
+The p branch first got a lag too. It is the direct path from the input to z,
+and a 4.95 ns pole took highpass down by 1.44 dB at 10·f0 and all-pass by
+1.07 dB at 14 MHz in the model records, where the circuit holds both within
+1 dB. The circuit's phase there comes from poles far above f0, so the p
+branch now takes its phase as a delay of the input copy, read from a short
+history of the input. With that, the tt model reads Q 1.037 and a peak of
++0.50 dB, its f0 lies 0.42% under the circuit's (0.28% without the lags),
+and every code holds its shape. Its bandstop notch reads 32.7 dB against
+38.8 dB for the circuit (41.5 dB without the lags), because one lag or delay
+per branch only roughly follows each path's phase near f0. The inductive
+rise of the n terminal (25.4 + j27.8 Ω at 2 MHz, 0.4° on R) is left out. Use
+the datasheet's tables, not the model, for notch depth, noise and
+distortion. These tt figures come from the model bench and the records
+script on the working trees that became commits 0bc251c and 9235afe.
+
+The model's f0 moved with its sweep grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first testbench measured each tone by correlating over the nearest
+whole number of steps to four periods. A record that ended off a whole
+period left an error of about 1e-3 dB, which is as large as the fall of a
+Q = 1 peak over one step of a 200-a-decade grid, so the parabola fit of the
+peak moved with the grid: 1.9675 MHz from a coarse grid and a fine one
+against 1.9603 MHz from one grid of 200 a decade, at tt (the model bench of
+commit c46bb3c and the first records run on its tree). The testbench now fits
+a sine and a cosine by least squares over the samples it has, which is exact
+for any length. On the working tree that became commit bb34764, the same tt
+parameters gave 1.95617 MHz from four grids of 50 to 800 points a decade.
+
+The model read another corner's parameters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A check of the model with ideal blocks read highpass 14% high at 0.5 MHz,
+where a step-by-step replica of the same equations outside Icarus gave the
+exact answer. Icarus looks for an include in the working folder before the
+-I folders, and the check ran from a folder that held the tt parameters.
+tools/model.tcl now compiles from the folder of the include it means.
+
+The direct and integrated paths were half a step apart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decoder bench read the model's all-pass at 0.988 at 8 MHz with the design
+parameters. The testbench held each input value from half a step before the
+model's step, so the copy into p reached z half a step late against the
+integrated path through X. The testbench now sets each value half a step
+ahead to its value at the model's step, and the model takes the input as a
+straight line across the step in its Runge-Kutta stages. With ideal blocks
+all-pass reads 1.000000 at 0.5, 2 and 8 MHz and highpass 0.06512 at 0.5 MHz
+(0.0652 from s²/D).
+
+Model records
+~~~~~~~~~~~~~
+
+`make model-records` sweeps every code and EN low through the model from
+10 kHz to 20 MHz at each corner (and to 10·f0 where that lies higher), holds
+each to the shapes of the func bench, and records 1 ms of a 10 µA bandpass
+tone at the model's f0. At commit 9235afe it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model f0, Q
+     - Lowpass at 10 kHz
+     - Bandpass at f0
+     - Highpass at 10 kHz
+     - Bandstop at f0
+     - All-pass, 10 kHz / f0 / 20 MHz
+     - 1 ms tone, 10 µA peak
+   * - tt
+     - 1.9535 MHz, 1.037
+     - +0.06 dB
+     - +0.50 dB
+     - -44.35 dB
+     - -32.72 dB
+     - -0.00 / +0.36 / -0.34 dB
+     - 10.590 µA
+   * - slow
+     - 1.5778 MHz, 1.018
+     - -0.03 dB
+     - +0.28 dB
+     - -44.56 dB
+     - -28.73 dB
+     - -0.09 / +0.08 / -0.59 dB
+     - 10.327 µA
+   * - fast
+     - 2.3902 MHz, 1.039
+     - +0.07 dB
+     - +0.60 dB
+     - -43.63 dB
+     - -36.34 dB
+     - +0.00 / +0.50 / -0.27 dB
+     - 10.713 µA
+
+Every code and EN low held its shape at every corner, with no miss.
+
+The tone's amplitude, taken over nine windows of 100 µs, stays within 0.01%
+over the record. Its THD to the fifth harmonic reads 0.001% to 0.012%, the
+floor of the measurement, because the model is linear.
+
+The planted fault outn_mirror_width draws out_mirror's second OUTN unit
+mirror at half its width. The model bench at tt on a patched copy of commit
+c46bb3c read g_outn -1.498 against -2.003. In the signoff run of commit
+9235afe the faults check caught it in function_typ, which read 4 of 9 cases
+at tt.
+
+Decoder bench, reset test and flow
+----------------------------------
+
+The logic bench drives the model and a separate instance of the decoder's
+RTL through every code with EN high and low. It compares all eleven decoder
+outputs with the routing table, and checks the model's response at DC, f0/4,
+f0 and 4·f0 against the ideal shape of each function with tolerances that
+every missing or extra copy breaks by several times. It makes 264 checks.
+The planted fault logic_allpass_x routes copy x twice in all-pass and never
+x2. On a patched copy the bench failed three checks (c_x2, cb_x2, and
+all-pass at 2 MHz, which read 0.0119), and in the signoff run of commit
+9235afe the faults check caught it with three failures.
+
+The reset test starts the decoder with sel and en unknown, then drives en
+low with sel unknown, then runs every sel with en low, on the RTL and on the
+synthesised netlist with the kit's functional cell models (FUNCTIONAL and
+UNIT_DELAY defined, without power pins because the netlist leaves them
+unconnected). No output stays unknown after en goes low in either view. At
+power-up, with en unknown, the netlist shows all eleven outputs unknown and
+the RTL one (bias_en). That state is printed and not judged.
+
+The flow script runs the stock OpenROAD flow on the RTL with its own Yosys
+(slang front end), on a 50 µm die. An earlier try at a core utilisation of
+20% gave a 25 µm die, too narrow for the stock grid's met4 straps
+(PDN-0185). The pins are timed against a 10 ns virtual clock with at most
+30% of the period on each side and zero minimum delays, at the ss 1.60 V
+-40 °C and ff 1.95 V 100 °C libraries, with a 5% derate. The flow's metrics
+give only the worst slack over both corners, so a hook after its final
+report records each corner's setup and hold slack. In the signoff run of
+commit 9235afe the routed decoder had no violation, and its worst slack was
+0.962 ns at slow and 0.322 ns at fast, both hold (setup slack 1.76 and
+3.34 ns in the first run of the flow bench, at commit c0a65a7).
