@@ -151,6 +151,9 @@ dominate, and for the mux and mirror arrays when you plan the floorplan.
 Plots
 -----
 
+tools/datasheet_plots.tcl draws the first three plots from the run named
+above, and `make layout-plots` draws the layouts.
+
 .. figure:: plots/responses_corners.png
 
    OUTP/Iin of the five functions at tt, slow and fast, from the func bench
