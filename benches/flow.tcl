@@ -82,13 +82,13 @@ source [file join $root tools bench.tcl]
 namespace import bench::fail
 
 # Check the environment and tools
-foreach name {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {
+foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists env($name)]} { fail "$name is not set" }
 }
 foreach tool {make yosys openroad klayout} {
     if {[auto_execok $tool] eq ""} { fail "$tool is not on the path" }
 }
-set folder [file normalize $env(SIGNOFF_DIR)]
+set folder [file normalize [bench::folder]]
 set makefile [file join $env(FLOW_HOME) Makefile]
 if {![file readable $makefile]} { fail "no ORFS Makefile at $makefile" }
 

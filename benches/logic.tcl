@@ -6,9 +6,7 @@ source [file join $root tools bench.tcl]
 source [file join $root tools logic.tcl]
 namespace import bench::fail bench::read_text
 
-if {![info exists env(SIGNOFF_DIR)]} { fail "SIGNOFF_DIR is not set" }
-set folder $env(SIGNOFF_DIR)
-file mkdir $folder
+set folder [bench::folder]
 
 # Compile the testbench with the model and the decoder's RTL
 puts "logic: compiling"

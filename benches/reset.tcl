@@ -5,8 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools bench.tcl]
 source [file join $root tools measure.tcl]
 namespace import bench::fail bench::read_text
-if {![info exists env(SIGNOFF_DIR)]} { fail "SIGNOFF_DIR is not set" }
-set folder $env(SIGNOFF_DIR)
+set folder [bench::folder]
 
 # Check the tools and sources
 foreach tool {iverilog vvp} {

@@ -880,7 +880,7 @@ check "cell areas read from a drawn report, and a report without them fails" {
 }
 
 check "goals read from a configuration" {
-    set goals [sheet::read_goals $sheet_rows]
+    set goals [sheet::read_blocks $sheet_rows goal]
     expr {[llength $goals] == 1 && [dict get [lindex $goals 0] figure] eq "ratio" && [sheet::limit [lindex $goals 0]] eq "at most 1.2"}
 }
 check "areas grouped by thousands" {

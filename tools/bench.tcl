@@ -22,12 +22,19 @@ proc bench::write_text {path text} {
     close $handle
 }
 
-# Folder, netlist and header that signoff hands a command bench
+# Run folder that signoff hands a command bench
+proc bench::folder {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} { fail "SIGNOFF_DIR is not set" }
+    file mkdir $::env(SIGNOFF_DIR)
+    return $::env(SIGNOFF_DIR)
+}
+
+# Folder, netlist and header that signoff hands a command bench of cells
 proc bench::environment {} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} { fail "$name is not set" }
     }
-    return $::env(SIGNOFF_DIR)
+    return [folder]
 }
 
 # Copy the top level as risquad_metered, with an ammeter Vmeter_PORT in series

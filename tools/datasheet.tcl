@@ -2,6 +2,7 @@
 # Datasheet and README tables from one signoff run
 
 package require json
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval sheet {
     variable corners {tt slow fast}
@@ -19,51 +20,35 @@ proc sheet::read_file {path} {
     return $text
 }
 
-# Rows of a configuration: every [[spec]] block's plain keys
-proc sheet::read_rows {text} {
-    set rows {}
-    set row {}
+# Plain keys of every block of one table in a configuration, such as spec
+proc sheet::read_blocks {text table} {
+    set blocks {}
+    set block {}
     set inside 0
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
-            if {$inside} { lappend rows $row }
-            set inside [expr {$line eq {[[spec]]}}]
-            set row {}
+            if {$inside} { lappend blocks $block }
+            set inside [expr {$line eq "\[\[$table\]\]"}]
+            set block {}
             continue
         }
         if {!$inside || $line eq "" || [string match #* $line]} continue
         if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} { fail "unreadable line '$line'" }
         if {[regexp {^"(.*)"$} $value -> inner]} { set value $inner }
-        dict set row $key $value
+        dict set block $key $value
     }
-    if {$inside} { lappend rows $row }
+    if {$inside} { lappend blocks $block }
+    return $blocks
+}
+
+# Rows of a configuration, each with its name and figure
+proc sheet::read_rows {text} {
+    set rows [read_blocks $text spec]
     foreach row $rows {
         if {![dict exists $row name] || ![dict exists $row figure]} { fail "a row without a name or figure" }
     }
     return $rows
-}
-
-# Goals of a configuration: figure, min and max of every [[goal]] block
-proc sheet::read_goals {text} {
-    set goals {}
-    set goal {}
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$inside} { lappend goals $goal }
-            set inside [expr {$line eq {[[goal]]}}]
-            set goal {}
-            continue
-        }
-        if {!$inside || $line eq "" || [string match #* $line]} continue
-        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} { fail "unreadable line '$line'" }
-        if {[regexp {^"(.*)"$} $value -> inner]} { set value $inner }
-        dict set goal $key $value
-    }
-    if {$inside} { lappend goals $goal }
-    return $goals
 }
 
 # values.csv: row name to a list of {where value unit netlist}
@@ -75,7 +60,7 @@ proc sheet::read_values {text} {
         set fields [split $line ,]
         if {[llength $fields] != 5} { fail "values line '$line' has [llength $fields] fields" }
         lassign $fields name where value unit netlist
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]} { fail "values line '$line' has no number" }
+        if {![measure::finite $value]} { fail "values line '$line' has no number" }
         dict lappend values $name [list $where $value $unit $netlist]
     }
     if {![dict size $values]} { fail "values table holds no rows" }
@@ -285,7 +270,7 @@ proc sheet::main {argv} {
 
     # Goals over all corners, from the run's figures
     set figures [figures [read_file [file join $run report.json]]]
-    foreach goal [read_goals [read_file [file join $root signoff risquad.limits.toml]]] {
+    foreach goal [read_blocks [read_file [file join $root signoff risquad.limits.toml]] goal] {
         set name [dict get $goal figure]
         if {![dict exists $figures $name]} { fail "the run gives no figure $name" }
         dict set goal name $name

@@ -9,6 +9,11 @@ proc measure::fail {message} {
     return -code error "measure: $message"
 }
 
+# A plain finite number, as ngspice and Icarus print one
+proc measure::finite {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]}]
+}
+
 # Read a wrdata table with a header line of vector names
 proc measure::read_table {path} {
     if {![file readable $path]} { fail "no data file $path" }
@@ -22,7 +27,7 @@ proc measure::read_table {path} {
         set values [regexp -all -inline {\S+} $line]
         if {[llength $values] != [llength $names]} { fail "$path: a row of [llength $values] values under [llength $names] names" }
         foreach value $values {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            if {![finite $value]} {
                 fail "$path: '$value' is not a number"
             }
         }

@@ -21,7 +21,7 @@ proc model::read_row {path names} {
         set index [lsearch -exact $header $name]
         if {$index < 0} { fail "$path has no $name" }
         set value [lindex $values $index]
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        if {![measure::finite $value]} {
             fail "$path: $name is '$value'"
         }
         dict set result $name $value
@@ -67,7 +67,7 @@ proc model::parameters {gm diff mux out rc rc_low frequency} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
     foreach group [list $gm $diff $mux $out $rc $rc_low] {
         dict for {name pair} $group {
-            if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]] || ![string is double -strict [lindex $pair 1]]} {
+            if {[llength $pair] != 2 || ![measure::finite [lindex $pair 0]] || ![measure::finite [lindex $pair 1]]} {
                 fail "$name is '$pair', not a real and imaginary pair"
             }
         }
@@ -197,7 +197,7 @@ proc model::read_response {path count} {
         set values [regexp -all -inline {\S+} $line]
         if {[llength $values] != 5} { fail "$path: '$line' is not five numbers" }
         foreach name {frequency mag_p ph_p mag_n ph_n} value $values {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            if {![measure::finite $value]} {
                 fail "$path: '$value' is not a number"
             }
             dict lappend result $name $value
