@@ -393,12 +393,12 @@ check "startup without its currents fails" {
     set folder [fresh startup_missing]
     refuses {*no data file*} { figures startup $folder }
 }
-# Rejection sweeps: bandpass is code 1, lowpass code 0
-proc reject_data {folder iref_bp iref_lp supply_bp supply_lp} {
+# Rejection sweeps: bandpass is code 1, lowpass code 0; OUTN scaled by ratio
+proc reject_data {folder iref_bp iref_lp supply_bp supply_lp {ratio 0.5}} {
     foreach {name value} [list iref_1 $iref_bp iref_0 $iref_lp supply_1 $supply_bp supply_0 $supply_lp] {
-        set text " frequency mag_p\n"
+        set text " frequency mag_p mag_n\n"
         foreach f {1e4 1e5 1e6 2e7 3e7} scale {0.1 0.5 1.0 0.2 50.0} {
-            append text " $f [expr {$value * $scale}]\n"
+            append text " $f [expr {$value * $scale}] [expr {$value * $scale * $ratio}]\n"
         }
         write_file [file join $folder $name] $text
     }
@@ -415,11 +415,31 @@ check "rejection takes the larger mode, bandpass worse" {
     set text [figures reject $folder]
     expr {[near [value_of $text iref_gain] 0.45 1e-9] && [near [value_of $text supply_gain_ua_per_v] 3.0 1e-9]}
 }
+check "rejection takes the larger pin, OUTN worse" {
+    set folder [fresh reject_outn]
+    reject_data $folder 0.2 0.1 3.0 1.0 2.0
+    set text [figures reject $folder]
+    expr {[near [value_of $text iref_gain] 0.4 1e-9] && [near [value_of $text supply_gain_ua_per_v] 6.0 1e-9]
+          && [near [value_of $text supply_bandpass_outp_ua_per_v] 3.0 1e-9]}
+}
+check "rejection takes the larger pin, OUTP worse" {
+    set folder [fresh reject_outp]
+    reject_data $folder 0.2 0.1 3.0 1.0 0.25
+    set text [figures reject $folder]
+    expr {[near [value_of $text iref_gain] 0.2 1e-9] && [near [value_of $text supply_gain_ua_per_v] 3.0 1e-9]
+          && [near [value_of $text supply_bandpass_outn_ua_per_v] 0.75 1e-9]}
+}
 check "rejection without a sweep fails" {
     set folder [fresh reject_missing]
     reject_data $folder 0.2 0.45 3.0 1.0
     file delete [file join $folder supply_0]
     refuses {*no data file*} { figures reject $folder }
+}
+check "rejection without its OUTN column fails" {
+    set folder [fresh reject_no_outn]
+    write_file [file join $folder iref_1] " frequency mag_p\n 1e4 0.1\n 1e6 0.2\n"
+    foreach name {iref_0 supply_1 supply_0} { file copy [file join $folder iref_1] [file join $folder $name] }
+    refuses {*no column mag_n*} { figures reject $folder }
 }
 # Bandpass sweep peaking at 2 MHz and a white output noise density
 proc noise_data {folder density} {

@@ -108,15 +108,20 @@ if {[catch {
             figure dynamic_range_db [measure::db [expr {15e-6 / sqrt(2.0) / $rms}]]
         }
         reject {
+            # Worst of both pins and both modes
             foreach {code mode} {1 bandpass 0 lowpass} {
                 foreach {kind unit} {iref "" supply _ua_per_v} {
                     set table [load ${kind}_$code]
-                    set worst($kind,$mode) [measure::largest [measure::column $table frequency] [measure::column $table mag_p] 10e3 20e6]
-                    figure ${kind}_${mode}$unit $worst($kind,$mode)
+                    set freqs [measure::column $table frequency]
+                    foreach pin {p n} {
+                        set worst($kind,$mode,$pin) [measure::largest $freqs [measure::column $table mag_$pin] 10e3 20e6]
+                        figure ${kind}_${mode}_out${pin}$unit $worst($kind,$mode,$pin)
+                    }
                 }
             }
-            figure iref_gain [expr {max($worst(iref,bandpass), $worst(iref,lowpass))}]
-            figure supply_gain_ua_per_v [expr {max($worst(supply,bandpass), $worst(supply,lowpass))}]
+            foreach {kind name} {iref iref_gain supply supply_gain_ua_per_v} {
+                figure $name [tcl::mathfunc::max {*}[lmap key [array names worst $kind,*] {set worst($key)}]]
+            }
         }
         tran_bp - tran_ap {
             set frequency [printed stimulus.txt f_stimulus]
