@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/risquad.toml
 SIM_RUN := build/signoff/risquad.sim.func/spec/func/tt
 
-.PHONY: all netlists decoder layout layout-plots sim allpass-peak model-records datasheet test clean
+.PHONY: all netlists decoder layout layout-plots sim allpass-peak supply-split model-records datasheet test clean
 
 all: netlists decoder layout
 
@@ -58,6 +58,11 @@ sim: all
 # All-pass at 0.71 f0 and 15 uA peak at slow, where the transconductor swings most
 allpass-peak: all
 	signoff sim $(CONFIG) allpass_peak --corner slow
+
+# Supply ripple to OUTP and OUTN from each block's own feed, at CORNER (tt by default)
+CORNER := tt
+supply-split: all
+	signoff sim $(CONFIG) supply_split --corner $(CORNER) --out build/supply_split/$(CORNER)
 
 # Every code through the model at each corner: responses from 10 kHz to 20 MHz and a 1 ms bandpass tone
 MODEL_CORNERS := tt slow fast

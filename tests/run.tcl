@@ -441,6 +441,19 @@ check "rejection without its OUTN column fails" {
     foreach name {iref_0 supply_1 supply_0} { file copy [file join $folder iref_1] [file join $folder $name] }
     refuses {*no column mag_n*} { figures reject $folder }
 }
+# Supply split of a small top level
+check "supply split feeds each block instance, not kit devices" {
+    set top [fresh split_root]
+    file mkdir [file join $top spice]
+    write_file [file join $top spice cdta.spice] ".subckt cdta vdd vss z\nXdiff vdd vss z cdta_diff\n.ends cdta\n"
+    write_file [file join $top spice risquad.spice] ".include cdta.spice\n.subckt risquad vdd vss z\nXcdta vdd vss z cdta\nXC z vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5\nXbuf vss vdd z buf\n.ends risquad\n"
+    lassign [bench::split_supply $top $top] path feeds
+    set text [bench::read_text $path]
+    expr {$feeds eq {cdta xdiff risquad xcdta}
+          && [string match "*Xdiff vdd_xdiff vss z cdta_diff\nVfeed_xdiff vdd_xdiff vdd dc 0 ac 0*" $text]
+          && [string match "*XC z vss sky130*" $text] && [string match "*Xbuf vss vdd z buf*" $text]
+          && ![string match "*.include*" $text]}
+}
 # Bandpass sweep peaking at 2 MHz and a white output noise density
 proc noise_data {folder density} {
     set text " frequency mag_p\n"

@@ -174,3 +174,30 @@ proc bench::loop_margin {source loop subckt net input path fixture folder} {
     lassign [lindex $loop_gain 0] re im
     return [list $margin $crossing [measure::db [expr {hypot($re, $im)}]]]
 }
+
+# Copy the top level and the CDTA with a 0 V source Vfeed_INSTANCE between
+# vdd and the supply pin of each block instance, so that a deck can put the
+# supply ripple on one block at a time
+proc bench::split_supply {root folder} {
+    set lines {}
+    set feeds {}
+    foreach name {cdta.spice risquad.spice} {
+        foreach line [split [read_text [file join $root spice $name]] \n] {
+            set words [regexp -all -inline {\S+} $line]
+            set first [string tolower [lindex $words 0]]
+            if {$first eq ".include"} { continue }
+            if {$first eq ".subckt"} { set inside [string tolower [lindex $words 1]] }
+            if {[string match x* $first] && [lindex $words 1] eq "vdd" && ![string match *__* [lindex $words end]]} {
+                set line [join [lreplace $words 1 1 vdd_$first]]
+                lappend lines $line "Vfeed_$first vdd_$first vdd dc 0 ac 0"
+                lappend feeds $inside $first
+                continue
+            }
+            lappend lines $line
+        }
+    }
+    if {[llength $feeds] < 2} { fail "spice/risquad.spice has no block on vdd" }
+    set path [file join $folder split.spice]
+    write_text $path [join $lines \n]
+    return [list $path $feeds]
+}
