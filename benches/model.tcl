@@ -9,9 +9,6 @@ namespace import bench::fail bench::read_text bench::write_text
 set folder [bench::environment]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} { set $name $env($name) }
 
-# Design f0, where the model's block figures are taken
-set f_design 2e6
-
 # Deck opening: corner, cells, supplies and the bench's reference current
 proc opening {title} {
     global SIGNOFF_HEADER SIGNOFF_NETLIST
@@ -96,6 +93,10 @@ set response [run filter $text]
 set op [model::read_row [file join $folder filter_op.txt] $lets]
 set f0_circuit [dict get [measure::bandpass [measure::column $response frequency] [measure::column $response mag_p]] f0]
 puts [format "model: whole filter f0 %.4f MHz" [expr {$f0_circuit / 1e6}]]
+
+# Take the block figures at the whole filter's own f0 at this corner
+set f_design [format %.6g $f0_circuit]
+puts "model: block figures at $f_design Hz"
 
 # Transconductor with its bias: gain into X held, admittance of X
 set text [opening "model bench, cdta_gm"]

@@ -61,7 +61,7 @@ proc model::passives {netlist nets} {
 }
 
 # Model parameters from the block figures, each a {real imaginary} pair at
-# the design f0 (rc_low at 10 kHz). In-phase parts set gains and
+# the filter's f0 at the corner (rc_low at 10 kHz). In-phase parts set gains and
 # conductances, quadrature parts of the node admittances add to C1 and C2.
 proc model::parameters {gm diff mux out rc rc_low frequency} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
