@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/risquad.toml
 SIM_RUN := build/signoff/risquad.sim.func/spec/func/tt
 
-.PHONY: all netlists decoder layout layout-plots sim allpass-peak supply-split model-records datasheet test clean
+.PHONY: all netlists decoder layout layout-plots sim allpass-peak supply-split model-records model-checks datasheet test clean
 
 all: netlists decoder layout
 
@@ -71,6 +71,21 @@ model-records: all
 	    signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
 	done
 	tclsh tools/model_records.tcl build/model $(MODEL_CORNERS)
+
+# BSIM4 parameter checks of every device at each corner and at the fast 1.62 V
+# crossing; fails on any device that its model refuses, or on a run that fails
+MODEL_CHECK_RUNS := tt slow fast fast_1v62
+model-checks: all
+	@status=0; \
+	for run in $(MODEL_CHECK_RUNS); do \
+	    case $$run in \
+	        fast_1v62) options="--corner fast --at vdd=1.62" ;; \
+	        *) options="--corner $$run" ;; \
+	    esac; \
+	    signoff sim $(CONFIG) model_check $$options --out build/model_check/$$run || status=1; \
+	done; \
+	tclsh tools/model_check.tcl build/model_check $(MODEL_CHECK_RUNS) || status=1; \
+	exit $$status
 
 # Datasheet tables, README results and plots from the runs in build/signoff of
 # both configurations; RUN_NAME names them, e.g. "the signoff run of commit abc1234"

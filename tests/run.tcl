@@ -920,5 +920,128 @@ check "areas grouped by thousands" {
     expr {[sheet::grouped 72046.4] eq "72,046" && [sheet::grouped 999] eq "999" && [sheet::grouped 1234567] eq "1,234,567"}
 }
 
+# BSIM4 parameter check reader
+puts "model check reader"
+source [file join $root tools model_check.tcl]
+set check_folder [fresh model_check]
+set check_text {Note: Starting dynamic gmin stepping
+
+Checking parameters for BSIM 4.5 model xdut.xctrl.xctrl7.x3:nshort_model.48
+Warning: Eta0 = -0.0286127 is negative.
+
+Checking parameters for BSIM 4.5 model xdut.xout.xmncs:pshort_model.41
+Fatal: Pclm = -0.00102272 is not positive.
+Warning: A2 = 1.1022 is larger than 1. A2 is set to 1 and A1 is set to 0.
+Fatal error: detected during BSIM4v5.5.0 parameter checking for 
+    model xdut.xout.xmncs:pshort_model.41 of device instance m.xdut.xout.xmncs.msky130_fd_pr__pfet_01v8
+
+doAnalyses: no such parameter on this device or parameter is missing
+Warning: Dynamic gmin stepping failed
+}
+check "a warning is read with its device and model bin" {
+    set result [modelcheck::read_checks [write_file [file join $check_folder warning.err] [lindex [split $check_text \n] 2]\n[lindex [split $check_text \n] 3]\n]]
+    expr {[dict get $result checks] eq {{xdut.xctrl.xctrl7.x3 nshort_model.48 Warning {Eta0 = -0.0286127 is negative.}}}
+          && [dict get $result stopped] eq ""}
+}
+check "a fatal check is read, and names the device that stopped the run" {
+    set result [modelcheck::read_checks [write_file [file join $check_folder fatal.err] $check_text]]
+    set checks [dict get $result checks]
+    expr {[llength $checks] == 3 && [lindex $checks 1] eq {xdut.xout.xmncs pshort_model.41 Fatal {Pclm = -0.00102272 is not positive.}}
+          && [lindex $checks 2 2] eq "Warning" && [dict get $result stopped] eq "xdut.xout.xmncs"}
+}
+check "a clean run has no checks" {
+    set result [modelcheck::read_checks [write_file [file join $check_folder clean.err] "Note: Starting dynamic gmin stepping\n"]]
+    expr {[dict get $result checks] eq {} && [dict get $result stopped] eq ""}
+}
+check "a missing check file fails" {
+    refuses {*no file*} { modelcheck::read_checks [file join $check_folder none.err] }
+}
+check "a check header with no message fails" {
+    refuses {*gives no message*} {
+        modelcheck::read_checks [write_file [file join $check_folder empty.err] "Checking parameters for BSIM 4.5 model x1.xm1:nshort_model.3\n\n"]
+    }
+}
+check "a check of a model that names no device fails" {
+    refuses {*names no device*} {
+        modelcheck::read_checks [write_file [file join $check_folder plain.err] "Checking parameters for BSIM 4.5 model nshort\nWarning: Eta0 = -1 is negative.\n"]
+    }
+}
+check "a stop at a device without a fatal message fails" {
+    set text [string map {"Fatal: Pclm" "Warning: Pclm"} $check_text]
+    refuses {*has no fatal message*} { modelcheck::read_checks [write_file [file join $check_folder unfounded.err] $text] }
+}
+check "a fatal stop without its model line fails" {
+    refuses {*names no model*} {
+        modelcheck::read_checks [write_file [file join $check_folder cut.err] "Fatal error: detected during BSIM4v5.5.0 parameter checking for \n\n"]
+    }
+}
+check "a solved operating point shows a completed check, a missing or failed one does not" {
+    expr {[modelcheck::completed [write_file [file join $check_folder done.log] "model_check_vdd = 1.620000e+00\n"]]
+          && ![modelcheck::completed [write_file [file join $check_folder aborted.log] "op simulation(s) aborted\n"]]
+          && ![modelcheck::completed [write_file [file join $check_folder nan.log] "model_check_vdd = nan\n"]]}
+}
+check "a missing run log fails" {
+    refuses {*no file*} { modelcheck::completed [file join $check_folder none.log] }
+}
+
+set check_netlist {.subckt out_mirror vdd vss zc ibias
+XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ pd='2 * W' m=1
+XMncs nc vss vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' m=1
+.ends
+.subckt risquad_ctrl vdd vss a y
+Xctrl7 a vss vss vdd vdd y sky130_fd_sc_hd__inv_1
+.ends
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+.subckt risquad vdd vss zc ibias a y
+Xout vdd vss zc ibias out_mirror
+Xctrl vdd vss a y risquad_ctrl
+.ends
+Xdut vdd vss zc ibias a y risquad
+Xbuf_en a vss vss vdd vdd y sky130_fd_sc_hd__inv_1
+}
+set check_hierarchy [modelcheck::hierarchy $check_netlist]
+check "a device is placed in its block, through a standard cell and at the bench" {
+    expr {[modelcheck::locate $check_hierarchy xdut.xout.xmncs] eq {out_mirror out_mirror XMncs XMncs}
+          && [modelcheck::locate $check_hierarchy xdut.xctrl.xctrl7.x3] eq {risquad_ctrl risquad_ctrl Xctrl7 Xctrl7.X3}
+          && [modelcheck::locate $check_hierarchy xbuf_en.x3] eq {bench {} Xbuf_en Xbuf_en.X3}}
+}
+check "a device path that does not resolve fails" {
+    expr {[refuses {*does not resolve at 'xmnew'*} { modelcheck::locate $check_hierarchy xdut.xout.xmnew }]
+          && [refuses {*no kit device*} { modelcheck::locate $check_hierarchy xdut.xout }]}
+}
+check "a dropped device leaves its continuation lines and the other devices" {
+    set text [modelcheck::remove $check_netlist out_mirror XMncs]
+    expr {![string match *XMncs* $text] && ![string match "*ps='2*int*" $text] && [string match "*pd='2 \\* W'*" $text]
+          && [llength [split $text \n]] == [llength [split $check_netlist \n]] - 2}
+}
+check "dropping a device that is not there fails" {
+    refuses {*has 0 instances XMncs*} { modelcheck::remove $check_netlist in_mux XMncs }
+}
+
+# Findings of runs as the bench writes them
+proc findings_run {base run text} {
+    set folder [file join $base $run spec model_check $run]
+    file mkdir $folder
+    write_file [file join $folder findings.txt] $text
+}
+set check_runs [fresh model_check_runs]
+findings_run $check_runs slow "Fatal\tout_mirror\tXMncs\tpshort_model.41\tPclm = -0.001 is not positive.\nWarning\tout_mirror\tXMncs\tpshort_model.41\tA2 = 1.1 is larger than 1.\nFatal\tin_mux\tXMncs\tpshort_model.41\tPclm = -0.001 is not positive.\ncomplete after 3 runs\n"
+findings_run $check_runs tt "complete after 1 run\n"
+findings_run $check_runs fast "Warning\tcdta_gm\tX4\tnlowvt_model.3\tEta0 = -0.0004 is negative.\ncomplete after 1 run\n"
+findings_run $check_runs cut "Fatal\tout_mirror\tXMncs\tpshort_model.41\tPclm = -0.001 is not positive.\n"
+findings_run $check_runs garbled "Fatal out_mirror XMncs\ncomplete after 1 run\n"
+check "fatal devices counted over runs, warnings alone not counted" {
+    expr {[modelcheck::report $check_runs {slow tt fast}] == 2 && [modelcheck::report $check_runs {fast tt}] == 0}
+}
+check "a run without findings, cut short or garbled fails" {
+    expr {[refuses {*0 findings files*} { modelcheck::report $check_runs {tt fast_1v62} }]
+          && [refuses {*does not end in a completed check*} { modelcheck::report $check_runs {cut} }]
+          && [refuses {*unread line*} { modelcheck::report $check_runs {garbled} }]}
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
