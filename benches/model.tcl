@@ -95,18 +95,18 @@ set f0_circuit [dict get [measure::bandpass [measure::column $response frequency
 puts [format "model: whole filter f0 %.4f MHz" [expr {$f0_circuit / 1e6}]]
 
 # Take the block figures at the whole filter's own f0 at this corner
-set f_design [format %.6g $f0_circuit]
-puts "model: block figures at $f_design Hz"
+set f_corner [format %.6g $f0_circuit]
+puts "model: block figures at $f_corner Hz"
 
 # Transconductor with its bias: gain into X held, admittance of X
 set text [opening "model bench, cdta_gm"]
 append text ".subckt gm_unit vdd vss z x\n[bias ib_gm]Xgm vdd vss z vref x ib_gm cdta_gm\n.ends gm_unit\n"
 append text "Xgain vdd vss z1 x1 gm_unit\nVz1 z1 0 dc [dict get $op v_z] ac 1\nVx1 x1 0 dc [dict get $op v_x]\n"
 append text "Xadmit vdd vss z2 x2 gm_unit\nVz2 z2 0 dc [dict get $op v_z]\nVx2 x2 0 dc [dict get $op v_x] ac 1\n"
-append text ".control\nset wr_singlescale\nset wr_vecnames\nac lin 3 10k $f_design\n"
+append text ".control\nset wr_singlescale\nset wr_vecnames\nac lin 3 10k $f_corner\n"
 append text [written gm.txt {gm i(vx1) yz_gm -i(vz1) yx_gm -i(vx2)}]
 append text ".endc\n.end\n"
-set gm [complex_at [run gm $text] {gm yz_gm yx_gm} $f_design]
+set gm [complex_at [run gm $text] {gm yz_gm yx_gm} $f_corner]
 
 # Current differencing stage: tracking from p and n, terminal impedances, Z admittance
 set text [opening "model bench, cdta_diff"]
@@ -117,10 +117,10 @@ foreach {unit ac_p ac_n ac_z} {1 1 0 0  2 0 1 0  3 0 0 1} {
     append text "Ip$unit 0 p$unit dc [dict get $op i_p] ac $ac_p\nIn$unit 0 n$unit dc [dict get $op i_n] ac $ac_n\n"
     append text "Vz$unit z$unit 0 dc [dict get $op v_z] ac $ac_z\nVzc$unit zc$unit 0 dc [dict get $op v_zc]\n"
 }
-append text ".control\nset wr_singlescale\nset wr_vecnames\nac lin 3 10k $f_design\n"
+append text ".control\nset wr_singlescale\nset wr_vecnames\nac lin 3 10k $f_corner\n"
 append text [written diff.txt {alpha_p i(vz1) alpha_n -i(vz2) alpha_pc i(vzc1) alpha_nc -i(vzc2) zp v(p1) zn v(n2) yz_diff -i(vz3)}]
 append text ".endc\n.end\n"
-set diff [complex_at [run diff $text] {alpha_p alpha_n alpha_pc alpha_nc zp zn yz_diff} $f_design]
+set diff [complex_at [run diff $text] {alpha_p alpha_n alpha_pc alpha_nc zp zn yz_diff} $f_corner]
 
 # Input mux: each copy alone into its node held, then X and Z admittance in bandpass
 set text [opening "model bench, in_mux"]
@@ -150,8 +150,8 @@ foreach unit $units {
         admit_z { lappend vectors yz_mux -i(vz_admit_z) }
     }
 }
-append text ".control\nset wr_singlescale\nset wr_vecnames\nac lin 3 10k $f_design\n[written mux.txt $vectors]\n.endc\n.end\n"
-set mux [complex_at [run mux $text] {a_p a_x a_x2 a_xn a_zn yx_mux yz_mux} $f_design]
+append text ".control\nset wr_singlescale\nset wr_vecnames\nac lin 3 10k $f_corner\n[written mux.txt $vectors]\n.endc\n.end\n"
+set mux [complex_at [run mux $text] {a_p a_x a_x2 a_xn a_zn yx_mux yz_mux} $f_corner]
 
 # Output mirrors into the bench's loads
 set text [opening "model bench, out_mirror"]
@@ -160,10 +160,10 @@ append text "Izc 0 zc dc [expr {-[dict get $op i_zc]}] ac 1\nVmid mid 0 {vdd/2}\
 foreach side {p n} {
     append text "Vout_$side out$side out${side}_load 0\nXRload_$side out${side}_load mid vss sky130_fd_pr__res_high_po W=1 L=5\nCload_$side out${side}_load 0 1p\n"
 }
-append text ".control\nset wr_singlescale\nset wr_vecnames\nac lin 3 10k $f_design\n"
+append text ".control\nset wr_singlescale\nset wr_vecnames\nac lin 3 10k $f_corner\n"
 append text [written out.txt {g_outp i(vout_p) g_outn i(vout_n)}]
 append text ".endc\n.end\n"
-set out [complex_at [run out $text] {g_outp g_outn} $f_design]
+set out [complex_at [run out $text] {g_outp g_outn} $f_corner]
 
 # The top level's own R, C1, C2 and wire loads at X, N and Z, at the corner
 set passives [model::passives [read_text [file join $root spice risquad.spice]] {x n z}]
@@ -171,15 +171,15 @@ set text [opening "model bench, passives"]
 append text ".subckt passives x n z vss\n[join $passives \n]\n.ends passives\n"
 append text "Xx xx nx zx 0 passives\nVx xx 0 dc [dict get $op v_x] ac 1\nVnx nx 0 dc [dict get $op v_n]\nVzx zx 0 dc [dict get $op v_z]\n"
 append text "Xz xz nz zz 0 passives\nVxz xz 0 dc [dict get $op v_x]\nVnz nz 0 dc [dict get $op v_n]\nVz zz 0 dc [dict get $op v_z] ac 1\n"
-append text ".control\nset wr_singlescale\nset wr_vecnames\nac lin 3 10k $f_design\n"
+append text ".control\nset wr_singlescale\nset wr_vecnames\nac lin 3 10k $f_corner\n"
 append text [written passives.txt {yx_rc -i(vx) yz_rc -i(vz)}]
 append text ".endc\n.end\n"
 set table [run passives $text]
-set rc [complex_at $table {yx_rc yz_rc} $f_design]
+set rc [complex_at $table {yx_rc yz_rc} $f_corner]
 set rc_low [complex_at $table {yx_rc} 1e4]
 
 # Model parameters from the block figures
-set parameters [model::parameters $gm $diff $mux $out $rc $rc_low $f_design]
+set parameters [model::parameters $gm $diff $mux $out $rc $rc_low $f_corner]
 set svh [file join $folder model_params.svh]
 write_text $svh [model::svh $parameters "generated by benches/model.tcl at corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {?}}]"]
 foreach {name value} $parameters { puts [format "model: %-9s %.6g" $name $value] }

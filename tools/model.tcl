@@ -95,7 +95,7 @@ proc model::parameters {gm diff mux out rc rc_low frequency} {
     set result [dict create GM [lindex [dict get $gm gm] 0]]
     foreach name {alpha_p alpha_n alpha_pc alpha_nc} { dict set result [string toupper $name] [lindex [dict get $diff $name] 0] }
 
-    # a phase lag at the design f0 as a time constant, none for a lead
+    # a phase lag at f0 as a time constant, none for a lead
     foreach {name group figure} [list T_GM $gm gm T_P $diff alpha_p T_N $diff alpha_n] {
         lassign [dict get $group $figure] real imaginary
         dict set result $name [expr {$imaginary < 0 && $real > 0 ? -$imaginary / $real / $omega : 0.0}]
