@@ -4,7 +4,9 @@ Design review
 The plan of risquad was read against the specification before design work,
 and each fault below was worked through by hand at its failing case. The plan
 carries every fix. The last column names the bench, test or run that covers
-the finding, and says where that part is not built yet.
+the finding, and says where that part is not built yet. Rows carry the
+numbers of the design review of the architecture, and rows P1 and P2 are
+faults found in the plan while the first cut was built.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +76,7 @@ the finding, and says where that part is not built yet.
        worst ratio is the figure, and the bench fails when the 1 µs current
        is under half its design value.
      - startup at every corner, measured since the review of the first cut
-       against a copy started by force (finding 16).
+       against a copy started by force (finding 14).
    * - 8
      - 3% coefficient error and a 1.5% notch offset give 27.4 dB, and with
        r_x, r_z at 100·R and unmatched path poles about 24 dB.
@@ -97,7 +99,7 @@ the finding, and says where that part is not built yet.
        ramp (25 ns for the 1 µs ramp and the EN edge, 1 µs for the 1 ms
        ramp), so a corner takes about a minute.
      - CI wall time, printed for each configuration by ``.ci/run``.
-   * - 11
+   * - P1
      - No bench looks at OUTN, so an OUTN with the sign of OUTP, or a dead
        one, passes every row, and swapped output pins pass too.
      - high
@@ -106,7 +108,7 @@ the finding, and says where that part is not built yet.
        frequency, and holds OUTN to the mute limits.
      - func; ``tests/run.tcl`` fails a same-sign OUTN, a dead OUTN and
        swapped pins.
-   * - 12
+   * - P2
      - In all-pass the n terminal carries in = 2·α·Iin·(s/τ)/D, 15 µA at f0
        for a 15 µA input, not the 11 µA of the plan's list, and iz peaks at
        1.15·α·Iin in lowpass and highpass.
@@ -135,7 +137,7 @@ decks at tt, slow and fast.
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - 13
+   * - 11
      - vref hung on an IREF copy and a MIM with its corner near f0: IREF
        reached OUTP with 16 A/A and the supply with 50 µA/V at f0, and vref
        carried two thirds of the output noise power there.
@@ -147,7 +149,7 @@ decks at tt, slow and fast.
        (at most 5 µA/V), 10 kHz to 20 MHz in bandpass and lowpass at every
        corner, and the noise rows. reject_supply is unmet and stands in
        ``signoff/pending``.
-   * - 14
+   * - 12
      - The p-branch pfet mirror of cdta_diff closes its diode through a
        gate resistor and a cascode with 37° of margin at tt, and no row
        covered it.
@@ -159,7 +161,7 @@ decks at tt, slow and fast.
        stab_mux_gp, stab_mux_gn2, stab_out_zc, stab_out_gpo and stab_out_kg
        (at least 45°) at every corner on the extracted core, and
        cdta_stab.pm_min_deg on the CDTA alone.
-   * - 15
+   * - 13
      - OUTP and OUTN DC in lowpass under mismatch had a σ of about 1.5 µA,
        10% of full scale, with no budget.
      - high
@@ -168,7 +170,7 @@ decks at tt, slow and fast.
      - The project's rows offset_outp and offset_outn, every one of 30
        fixed-seed samples at tt within ±3 µA.
        Both are unmet and stand in ``signoff/pending``.
-   * - 16
+   * - 14
      - The start-up figure voided the run of a dead core, so a removed
        start-up was no catch.
      - medium
@@ -177,14 +179,14 @@ decks at tt, slow and fast.
        core reads about 0.
      - bias_startup and startup_supply at every corner; the planted fault
        startup_kick_gate (kick gates on the enable line) fails bias_startup.
-   * - 17
+   * - 15
      - The leaf schematics were written by a program from netlists, with no
        wire, and two sources described each block.
      - medium
      - Every leaf schematic drawn and wired by hand; the writer and its
        netlists deleted after a one-time netlist comparison.
      - ``make netlists``; the comparison is recorded in the design notes.
-   * - 18
+   * - 16
      - At fast, all-pass read -1.03 dB at 10·f0, and at ff, 1.62 V, 125 °C
        highpass and all-pass lost about 1 dB near 10·f0 where diode-side
        pfet cascodes left saturation.
