@@ -128,6 +128,8 @@ make test           # build and run the measurement tests
 make allpass-peak   # record all-pass at 0.71 f0 and 15 uA peak at slow
 make layout-plots   # extract the drawn cells and picture them in doc/plots
 make model-records  # every code through the real-number model at each corner
+make model-checks   # every device under BSIM4's parameter checks at each corner and at fast, 1.62 V
+make supply-split CORNER=tt  # supply ripple to OUTP and OUTN from each block's own feed
 make datasheet RUN_NAME="..."  # datasheet tables, README results and plots from build/signoff
 ```
 
@@ -179,8 +181,8 @@ missing.
 | `rtl/`, `synth/` | the select decoder and its Yosys script |
 | `model/` | the real-number SystemVerilog model of the whole filter and its sine-sweep testbench |
 | `flow/` | the decoder's configuration, constraints and slack hook for the stock OpenROAD flow |
-| `benches/` | ngspice testbenches, the command benches (loop gain, start-up, model, flow) and the decoder's SystemVerilog testbenches |
-| `tools/` | the decoder netlist writer (`json2spice.tcl`), bench helpers and figures (`bench.tcl`, `measure.tcl`, `figures.tcl`, `model.tcl`, `logic.tcl`), the response plot, the model records and the datasheet generators |
+| `benches/` | ngspice testbenches, the command benches (loop gain, start-up, model, model checks, supply split, flow) and the decoder's SystemVerilog testbenches |
+| `tools/` | the decoder netlist writer (`json2spice.tcl`), bench helpers and figures (`bench.tcl`, `measure.tcl`, `figures.tcl`, `model.tcl`, `logic.tcl`, `model_check.tcl`), the response plot, the model records and the datasheet generators |
 | `tests/` | measurement tests; `tests/cases/` holds ideal responses written by `make_ideal.tcl` and the planted faults' patches |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | datasheet, design review, design notes and plots |
