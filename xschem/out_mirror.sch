@@ -193,17 +193,11 @@ N 1860 120 1860 150 {lab=onm}
 N 1860 120 2060 120 {lab=onm}
 N 2060 120 2060 150 {lab=onm}
 N 2060 120 2260 120 {lab=onm}
-N 2260 120 2260 90 {lab=onm}
-N 2260 30 2260 0 {lab=onm}
-N 2260 0 2460 0 {lab=onm}
-N 2460 0 2460 120 {lab=onm}
-N 2460 120 2260 120 {lab=onm}
 C {lab_wire.sym} 1960 120 0 0 {name=l22 lab=onm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 60 0 0 {name=Moncap1 W=20 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {inverted-gate MOS cap,
-lags outn like the gpo stage} 2270 86 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2220 60 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 2260 60 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 150 0 0 {name=Concap W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {MIM to vss, lags outn
+like the gpo stage} 2290 196 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2260 180 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 180 0 0 {name=Mn1a W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit nfet mirror} 1870 206 0 0 0.2 0.2 {}
 N 1860 180 1860 210 {lab=vss}
