@@ -98,16 +98,24 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 -280 0 0 {name=Mncp W=16 L=2 nf=1 mult=1 
 T {half unit, 10 uA} 970 -254 0 0 0.2 0.2 {}
 N 960 -400 960 -310 {lab=vdd}
 N 960 -310 960 -280 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 -280 0 0 {name=Mncs W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -280 0 0 {name=Mncs W=0.42 L=7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {trickle that starts the
 cascode bias loop} 1170 -254 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -280 0 0 {name=l5 lab=vss}
 N 1160 -400 1160 -310 {lab=vdd}
 N 1160 -310 1160 -280 {lab=vdd}
-N 1160 -250 1160 -200 {lab=nc}
-N 1160 -200 960 -200 {lab=nc}
+N 1160 -250 1160 -190 {lab=ncs}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -160 0 0 {name=Mncs2 W=0.42 L=7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -160 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 1160 -160 0 1 {name=l67 lab=vdd}
+T {in series, L=14 in all
+within the kit's bins, to
+keep vdd off nc} 1170 -134 0 0 0.2 0.2 {}
+N 1160 -130 1160 -100 {lab=nc}
+N 1160 -100 960 -100 {lab=nc}
 N 960 -250 960 -200 {lab=nc}
-N 960 -200 960 60 {lab=nc}
+N 960 -200 960 -100 {lab=nc}
+N 960 -100 960 60 {lab=nc}
 N 960 60 960 120 {lab=nc}
 N 960 120 960 150 {lab=nc}
 N 960 60 720 60 {lab=nc}
@@ -121,7 +129,7 @@ nfet cascode gates} 970 206 0 0 0.2 0.2 {}
 N 960 180 960 210 {lab=vss}
 N 960 210 960 300 {lab=vss}
 T {zc input diode} 1300 -470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -280 0 0 {name=Mzcb W=48 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -280 0 0 {name=Mzcb W=24 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {30 uA class A bias: at
 15 uA the zc diode's gm swing
 gave 1% bandpass THD at fast} 1470 -254 0 0 0.2 0.2 {}
@@ -130,7 +138,7 @@ N 1460 -400 1460 -310 {lab=vdd}
 N 1460 -310 1460 -280 {lab=vdd}
 N 1460 -250 1460 -190 {lab=zcbs}
 C {lab_wire.sym} 1460 -220 0 0 {name=l8 lab=zcbs}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -160 0 0 {name=Mzcbc W=48 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -160 0 0 {name=Mzcbc W=24 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {cascode} 1470 -134 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -160 0 0 {name=l9 lab=pc}
 C {lab_pin.sym} 1460 -160 0 1 {name=l10 lab=vdd}
@@ -142,30 +150,30 @@ N 1460 -10 1620 -10 {lab=zc}
 N 1620 -10 1620 180 {lab=zc}
 N 1620 180 1500 180 {lab=zc}
 N 1620 180 1620 250 {lab=zc}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 60 0 0 {name=Mzcc W=48 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 60 0 0 {name=Mzcc W=24 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {cascode, matches
 the copy Vds} 1470 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 60 0 0 {name=l11 lab=nc}
 C {lab_pin.sym} 1460 60 0 1 {name=l12 lab=vss}
 N 1460 90 1460 150 {lab=zcs}
 C {lab_wire.sym} 1460 120 0 0 {name=l13 lab=zcs}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 180 0 1 {name=Mzm W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 180 0 1 {name=Mzm W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit nfet mirror,
 zc near 0.6 V at 30 uA} 1450 206 0 1 0.2 0.2 {}
 N 1460 180 1460 210 {lab=vss}
 N 1460 210 1460 300 {lab=vss}
 T {outn copy} 1780 -470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -280 0 0 {name=Mn2a W=32 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -280 0 0 {name=Mn2a W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit DC cancel} 1870 -254 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -280 0 0 {name=l14 lab=pb}
 N 1860 -400 1860 -310 {lab=vdd}
 N 1860 -310 1860 -280 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 -280 0 0 {name=Mn2b W=32 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 -280 0 0 {name=Mn2b W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit DC cancel} 2070 -254 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -280 0 0 {name=l15 lab=pb}
 N 2060 -400 2060 -310 {lab=vdd}
 N 2060 -310 2060 -280 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -280 0 0 {name=Mn2c W=32 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -280 0 0 {name=Mn2c W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit DC cancel} 2270 -254 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 -280 0 0 {name=l16 lab=pb}
 N 2260 -400 2260 -310 {lab=vdd}
@@ -177,14 +185,14 @@ N 2060 -250 2060 -220 {lab=onps}
 N 2060 -220 2260 -220 {lab=onps}
 N 2260 -250 2260 -220 {lab=onps}
 C {lab_wire.sym} 1960 -220 0 0 {name=l17 lab=onps}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -160 0 0 {name=Mn2d W=96 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -160 0 0 {name=Mn2d W=48 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {cascode} 1870 -134 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -160 0 0 {name=l18 lab=pc}
 C {lab_pin.sym} 1860 -160 0 1 {name=l19 lab=vdd}
 N 1860 -130 1860 -50 {lab=outn}
 N 1860 -50 1860 30 {lab=outn}
 N 1860 -50 2500 -50 {lab=outn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 60 0 0 {name=Mn1c W=96 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 60 0 0 {name=Mn1c W=48 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {cascode for two units} 1870 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 60 0 0 {name=l20 lab=nc}
 C {lab_pin.sym} 1860 60 0 1 {name=l21 lab=vss}
@@ -198,11 +206,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 150 0 0 {name=Concap W=22 L=22 MF=1 model
 T {MIM to vss, lags outn
 like the gpo stage} 2290 196 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2260 180 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 180 0 0 {name=Mn1a W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 180 0 0 {name=Mn1a W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit nfet mirror} 1870 206 0 0 0.2 0.2 {}
 N 1860 180 1860 210 {lab=vss}
 N 1860 210 1860 300 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 180 0 0 {name=Mn1b W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 180 0 0 {name=Mn1b W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit nfet mirror} 2070 206 0 0 0.2 0.2 {}
 N 2060 180 2060 210 {lab=vss}
 N 2060 210 2060 300 {lab=vss}
@@ -213,14 +221,14 @@ N 2020 250 2020 180 {lab=zc}
 N 2020 250 2680 250 {lab=zc}
 N 2680 250 2680 180 {lab=zc}
 T {pfet stage feed} 2600 -470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2740 -280 0 1 {name=Mpo W=24 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2740 -280 0 1 {name=Mpo W=12 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror diode
 at 30 uA} 2710 -254 0 1 0.2 0.2 {}
 N 2720 -400 2720 -310 {lab=vdd}
 N 2720 -310 2720 -280 {lab=vdd}
 N 2720 -250 2720 -190 {lab=pos}
 C {lab_wire.sym} 2720 -220 0 0 {name=l25 lab=pos}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -160 0 0 {name=Mpoc W=48 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -160 0 0 {name=Mpoc W=24 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {cascode} 2730 -134 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2680 -160 0 0 {name=l26 lab=pc}
 C {lab_pin.sym} 2720 -160 0 1 {name=l27 lab=vdd}
@@ -235,18 +243,18 @@ N 3340 -350 3340 -280 {lab=gpo}
 N 3340 -350 3540 -350 {lab=gpo}
 N 3540 -350 3540 -280 {lab=gpo}
 C {lab_wire.sym} 2800 -50 0 0 {name=l28 lab=gpo}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 60 0 0 {name=Mfnc W=48 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 60 0 0 {name=Mfnc W=24 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {cascode} 2730 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2680 60 0 0 {name=l29 lab=nc}
 C {lab_pin.sym} 2720 60 0 1 {name=l30 lab=vss}
 N 2720 90 2720 150 {lab=pfm}
 C {lab_wire.sym} 2720 120 0 0 {name=l31 lab=pfm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 180 0 0 {name=Mfn W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 180 0 0 {name=Mfn W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit nfet mirror} 2730 206 0 0 0.2 0.2 {}
 N 2720 180 2720 210 {lab=vss}
 N 2720 210 2720 300 {lab=vss}
 T {outp sink reference} 2920 -470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -280 0 0 {name=Mks W=32 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -280 0 0 {name=Mks W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit source at the
 zc bias Vsd} 3030 -254 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2980 -280 0 0 {name=l32 lab=pb}
@@ -254,7 +262,7 @@ N 3020 -400 3020 -310 {lab=vdd}
 N 3020 -310 3020 -280 {lab=vdd}
 N 3020 -250 3020 -190 {lab=kss}
 C {lab_wire.sym} 3020 -220 0 0 {name=l33 lab=kss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -160 0 0 {name=Mksc W=32 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -160 0 0 {name=Mksc W=16 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {cascode} 3030 -134 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2980 -160 0 0 {name=l34 lab=pc}
 C {lab_pin.sym} 3020 -160 0 1 {name=l35 lab=vdd}
@@ -271,24 +279,24 @@ N 3540 250 3540 180 {lab=kg}
 N 3540 250 3740 250 {lab=kg}
 N 3740 250 3740 180 {lab=kg}
 C {lab_wire.sym} 3100 -50 0 0 {name=l36 lab=kg}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 60 0 0 {name=Mkc W=32 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 60 0 0 {name=Mkc W=16 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {cascode, same Vds
 as the outp sinks} 3030 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2980 60 0 0 {name=l37 lab=nc}
 C {lab_pin.sym} 3020 60 0 1 {name=l38 lab=vss}
 N 3020 90 3020 150 {lab=kgs}
 C {lab_wire.sym} 3020 120 0 0 {name=l39 lab=kgs}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 180 0 1 {name=Mkd W=16 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 180 0 1 {name=Mkd W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit diode for
 the outp sinks} 3010 206 0 1 0.2 0.2 {}
 N 3020 180 3020 210 {lab=vss}
 N 3020 210 3020 300 {lab=vss}
 T {outp copy} 3300 -470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -280 0 0 {name=Mp1a W=24 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -280 0 0 {name=Mp1a W=12 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror} 3390 -254 0 0 0.2 0.2 {}
 N 3380 -400 3380 -310 {lab=vdd}
 N 3380 -310 3380 -280 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 -280 0 0 {name=Mp1b W=24 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 -280 0 0 {name=Mp1b W=12 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror} 3590 -254 0 0 0.2 0.2 {}
 N 3580 -400 3580 -310 {lab=vdd}
 N 3580 -310 3580 -280 {lab=vdd}
@@ -297,14 +305,14 @@ N 3380 -220 3380 -190 {lab=opqs}
 N 3380 -220 3580 -220 {lab=opqs}
 N 3580 -250 3580 -220 {lab=opqs}
 C {lab_wire.sym} 3480 -220 0 0 {name=l40 lab=opqs}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -160 0 0 {name=Mp1c W=96 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -160 0 0 {name=Mp1c W=48 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {cascode for two units} 3390 -134 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3340 -160 0 0 {name=l41 lab=pc}
 C {lab_pin.sym} 3380 -160 0 1 {name=l42 lab=vdd}
 N 3380 -130 3380 -50 {lab=outp}
 N 3380 -50 3380 30 {lab=outp}
 N 3380 -50 3960 -50 {lab=outp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 60 0 0 {name=Mp2d W=96 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 60 0 0 {name=Mp2d W=48 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {cascode} 3390 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3340 60 0 0 {name=l43 lab=nc}
 C {lab_pin.sym} 3380 60 0 1 {name=l44 lab=vss}
@@ -315,15 +323,15 @@ N 3580 120 3580 150 {lab=opm}
 N 3580 120 3780 120 {lab=opm}
 N 3780 120 3780 150 {lab=opm}
 C {lab_wire.sym} 3480 120 0 0 {name=l45 lab=opm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 180 0 0 {name=Mp2a W=16 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 180 0 0 {name=Mp2a W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit DC cancel} 3390 206 0 0 0.2 0.2 {}
 N 3380 180 3380 210 {lab=vss}
 N 3380 210 3380 300 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 180 0 0 {name=Mp2b W=16 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 180 0 0 {name=Mp2b W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit DC cancel} 3590 206 0 0 0.2 0.2 {}
 N 3580 180 3580 210 {lab=vss}
 N 3580 210 3580 300 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3760 180 0 0 {name=Mp2c W=16 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3760 180 0 0 {name=Mp2c W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit DC cancel} 3790 206 0 0 0.2 0.2 {}
 N 3780 180 3780 210 {lab=vss}
 N 3780 210 3780 300 {lab=vss}
