@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {output current mirrors} 0 -600 0 0 0.5 0.5 {}
+T {Every cascode runs at 0.8 um per uA, all that its headroom needs,
+so that little junction and overlap capacitance sits on zc, gpo and the outputs.} 0 -540 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -400 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} 0 300 0 1 {name=p_vss lab=vss}
 C {iopin.sym} 1300 -50 0 1 {name=p_zc lab=zc}
@@ -84,7 +86,7 @@ N 680 -200 900 -200 {lab=pb}
 N 900 -200 900 -280 {lab=pb}
 N 900 -280 920 -280 {lab=pb}
 C {lab_wire.sym} 790 -200 0 0 {name=l2 lab=pb}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 60 0 1 {name=Mpbnc W=32 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 60 0 1 {name=Mpbnc W=16 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {cascode, same Vds
 as the cascoded sinks} 730 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 60 0 0 {name=l3 lab=vss}
@@ -130,16 +132,17 @@ N 960 180 960 210 {lab=vss}
 N 960 210 960 300 {lab=vss}
 T {zc input diode} 1300 -470 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -280 0 0 {name=Mzcb W=24 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {30 uA class A bias: at
-15 uA the zc diode's gm swing
-gave 1% bandpass THD at fast} 1470 -254 0 0 0.2 0.2 {}
+T {15 uA class A bias for the
+7.5 uA zc peak, with little
+capacitance on zc for THD} 1470 -254 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -280 0 0 {name=l7 lab=pb}
 N 1460 -400 1460 -310 {lab=vdd}
 N 1460 -310 1460 -280 {lab=vdd}
 N 1460 -250 1460 -190 {lab=zcbs}
 C {lab_wire.sym} 1460 -220 0 0 {name=l8 lab=zcbs}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -160 0 0 {name=Mzcbc W=24 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {cascode} 1470 -134 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -160 0 0 {name=Mzcbc W=12 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode, two fingers on
+one drain: little well on zc} 1470 -134 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -160 0 0 {name=l9 lab=pc}
 C {lab_pin.sym} 1460 -160 0 1 {name=l10 lab=vdd}
 N 1460 -130 1460 -50 {lab=zc}
@@ -150,16 +153,17 @@ N 1460 -10 1620 -10 {lab=zc}
 N 1620 -10 1620 180 {lab=zc}
 N 1620 180 1500 180 {lab=zc}
 N 1620 180 1620 250 {lab=zc}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 60 0 0 {name=Mzcc W=24 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {cascode, matches
-the copy Vds} 1470 86 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 60 0 0 {name=Mzcc W=12 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode, matches the copy
+Vds; one drain for two
+fingers keeps zc light} 1470 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 60 0 0 {name=l11 lab=nc}
 C {lab_pin.sym} 1460 60 0 1 {name=l12 lab=vss}
 N 1460 90 1460 150 {lab=zcs}
 C {lab_wire.sym} 1460 120 0 0 {name=l13 lab=zcs}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 180 0 1 {name=Mzm W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {unit nfet mirror,
-zc near 0.6 V at 30 uA} 1450 206 0 1 0.2 0.2 {}
+T {unit nfet mirror
+at 15 uA} 1450 206 0 1 0.2 0.2 {}
 N 1460 180 1460 210 {lab=vss}
 N 1460 210 1460 300 {lab=vss}
 T {outn copy} 1780 -470 0 0 0.3 0.3 {}
@@ -185,14 +189,15 @@ N 2060 -250 2060 -220 {lab=onps}
 N 2060 -220 2260 -220 {lab=onps}
 N 2260 -250 2260 -220 {lab=onps}
 C {lab_wire.sym} 1960 -220 0 0 {name=l17 lab=onps}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -160 0 0 {name=Mn2d W=48 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {cascode} 1870 -134 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -160 0 0 {name=Mn2d W=24 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode, two fingers on
+one drain: little well on outn} 1870 -134 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -160 0 0 {name=l18 lab=pc}
 C {lab_pin.sym} 1860 -160 0 1 {name=l19 lab=vdd}
 N 1860 -130 1860 -50 {lab=outn}
 N 1860 -50 1860 30 {lab=outn}
 N 1860 -50 2500 -50 {lab=outn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 60 0 0 {name=Mn1c W=48 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 60 0 0 {name=Mn1c W=24 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {cascode for two units} 1870 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 60 0 0 {name=l20 lab=nc}
 C {lab_pin.sym} 1860 60 0 1 {name=l21 lab=vss}
@@ -223,13 +228,14 @@ N 2680 250 2680 180 {lab=zc}
 T {pfet stage feed} 2600 -470 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2740 -280 0 1 {name=Mpo W=12 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror diode
-at 30 uA} 2710 -254 0 1 0.2 0.2 {}
+at 15 uA} 2710 -254 0 1 0.2 0.2 {}
 N 2720 -400 2720 -310 {lab=vdd}
 N 2720 -310 2720 -280 {lab=vdd}
 N 2720 -250 2720 -190 {lab=pos}
 C {lab_wire.sym} 2720 -220 0 0 {name=l25 lab=pos}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -160 0 0 {name=Mpoc W=24 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {cascode} 2730 -134 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -160 0 0 {name=Mpoc W=12 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode, two fingers on
+one drain: little well on gpo} 2730 -134 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2680 -160 0 0 {name=l26 lab=pc}
 C {lab_pin.sym} 2720 -160 0 1 {name=l27 lab=vdd}
 N 2720 -130 2720 -50 {lab=gpo}
@@ -243,8 +249,9 @@ N 3340 -350 3340 -280 {lab=gpo}
 N 3340 -350 3540 -350 {lab=gpo}
 N 3540 -350 3540 -280 {lab=gpo}
 C {lab_wire.sym} 2800 -50 0 0 {name=l28 lab=gpo}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 60 0 0 {name=Mfnc W=24 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {cascode} 2730 86 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 60 0 0 {name=Mfnc W=12 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode, one drain for two
+fingers keeps gpo light} 2730 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2680 60 0 0 {name=l29 lab=nc}
 C {lab_pin.sym} 2720 60 0 1 {name=l30 lab=vss}
 N 2720 90 2720 150 {lab=pfm}
@@ -262,7 +269,7 @@ N 3020 -400 3020 -310 {lab=vdd}
 N 3020 -310 3020 -280 {lab=vdd}
 N 3020 -250 3020 -190 {lab=kss}
 C {lab_wire.sym} 3020 -220 0 0 {name=l33 lab=kss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -160 0 0 {name=Mksc W=16 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -160 0 0 {name=Mksc W=8 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {cascode} 3030 -134 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2980 -160 0 0 {name=l34 lab=pc}
 C {lab_pin.sym} 3020 -160 0 1 {name=l35 lab=vdd}
@@ -279,7 +286,7 @@ N 3540 250 3540 180 {lab=kg}
 N 3540 250 3740 250 {lab=kg}
 N 3740 250 3740 180 {lab=kg}
 C {lab_wire.sym} 3100 -50 0 0 {name=l36 lab=kg}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 60 0 0 {name=Mkc W=16 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 60 0 0 {name=Mkc W=8 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {cascode, same Vds
 as the outp sinks} 3030 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2980 60 0 0 {name=l37 lab=nc}
@@ -305,14 +312,16 @@ N 3380 -220 3380 -190 {lab=opqs}
 N 3380 -220 3580 -220 {lab=opqs}
 N 3580 -250 3580 -220 {lab=opqs}
 C {lab_wire.sym} 3480 -220 0 0 {name=l40 lab=opqs}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -160 0 0 {name=Mp1c W=48 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {cascode for two units} 3390 -134 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -160 0 0 {name=Mp1c W=24 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode for two units, two
+fingers on one drain:
+little well on outp} 3390 -134 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3340 -160 0 0 {name=l41 lab=pc}
 C {lab_pin.sym} 3380 -160 0 1 {name=l42 lab=vdd}
 N 3380 -130 3380 -50 {lab=outp}
 N 3380 -50 3380 30 {lab=outp}
 N 3380 -50 3960 -50 {lab=outp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 60 0 0 {name=Mp2d W=48 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 60 0 0 {name=Mp2d W=24 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {cascode} 3390 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3340 60 0 0 {name=l43 lab=nc}
 C {lab_pin.sym} 3380 60 0 1 {name=l44 lab=vss}
