@@ -4,9 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {output current mirrors} 0 -600 0 0 0.5 0.5 {}
+T {output current mirrors} 0 -700 0 0 0.5 0.5 {}
 T {Every cascode runs at 0.8 um per uA, all that its headroom needs,
-so that little junction and overlap capacitance sits on zc, gpo and the outputs.} 0 -540 0 0 0.25 0.25 {}
+so that little junction and overlap capacitance sits on zc, gpo and the outputs.
+The zc mirror, the sources on pb and the outp sinks are regular-Vt devices, whose Vt mismatch
+is 3.4 (nfet) and 5.9 mV um (pfet) against 5.5 and 10.9 mV um for lvt. The gpo mirror stays lvt
+because regular pfets put gpo at 0.33 V at slow, where its nfet cascode leaves saturation.} 0 -650 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -400 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} 0 300 0 1 {name=p_vss lab=vss}
 C {iopin.sym} 1300 -50 0 1 {name=p_zc lab=zc}
@@ -72,8 +75,9 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 180 0 0 {name=Mpcn W=8 L=2 nf=1 mult=1 mo
 T {half unit, 10 uA} 410 206 0 0 0.2 0.2 {}
 N 400 180 400 210 {lab=vss}
 N 400 210 400 300 {lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -280 0 0 {name=Mpb W=32 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {unit pfet source diode} 690 -254 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -280 0 0 {name=Mpb W=48 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {unit pfet source diode,
+L=3 for matching} 690 -254 0 0 0.2 0.2 {}
 N 680 -400 680 -310 {lab=vdd}
 N 680 -310 680 -280 {lab=vdd}
 N 680 -250 680 -220 {lab=pb}
@@ -96,7 +100,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 180 0 0 {name=Mpbn W=16 L=2 nf=1 mult=1 m
 T {unit sink} 690 206 0 0 0.2 0.2 {}
 N 680 180 680 210 {lab=vss}
 N 680 210 680 300 {lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 -280 0 0 {name=Mncp W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 940 -280 0 0 {name=Mncp W=24 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {half unit, 10 uA} 970 -254 0 0 0.2 0.2 {}
 N 960 -400 960 -310 {lab=vdd}
 N 960 -310 960 -280 {lab=vdd}
@@ -131,7 +135,7 @@ nfet cascode gates} 970 206 0 0 0.2 0.2 {}
 N 960 180 960 210 {lab=vss}
 N 960 210 960 300 {lab=vss}
 T {zc input diode} 1300 -470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -280 0 0 {name=Mzcb W=24 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -280 0 0 {name=Mzcb W=36 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {15 uA class A bias for the
 7.5 uA zc peak, with little
 capacitance on zc for THD} 1470 -254 0 0 0.2 0.2 {}
@@ -161,23 +165,24 @@ C {lab_pin.sym} 1420 60 0 0 {name=l11 lab=nc}
 C {lab_pin.sym} 1460 60 0 1 {name=l12 lab=vss}
 N 1460 90 1460 150 {lab=zcs}
 C {lab_wire.sym} 1460 120 0 0 {name=l13 lab=zcs}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 180 0 1 {name=Mzm W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {unit nfet mirror
-at 15 uA} 1450 206 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 180 0 1 {name=Mzm W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {unit nfet mirror at 15 uA,
+small because its gates
+set the zc pole} 1450 206 0 1 0.2 0.2 {}
 N 1460 180 1460 210 {lab=vss}
 N 1460 210 1460 300 {lab=vss}
 T {outn copy} 1780 -470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -280 0 0 {name=Mn2a W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 -280 0 0 {name=Mn2a W=24 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {unit DC cancel} 1870 -254 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -280 0 0 {name=l14 lab=pb}
 N 1860 -400 1860 -310 {lab=vdd}
 N 1860 -310 1860 -280 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 -280 0 0 {name=Mn2b W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 -280 0 0 {name=Mn2b W=24 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {unit DC cancel} 2070 -254 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -280 0 0 {name=l15 lab=pb}
 N 2060 -400 2060 -310 {lab=vdd}
 N 2060 -310 2060 -280 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -280 0 0 {name=Mn2c W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -280 0 0 {name=Mn2c W=24 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {unit DC cancel} 2270 -254 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 -280 0 0 {name=l16 lab=pb}
 N 2260 -400 2260 -310 {lab=vdd}
@@ -211,11 +216,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 150 0 0 {name=Concap W=22 L=22 MF=1 model
 T {MIM to vss, lags outn
 like the gpo stage} 2290 196 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2260 180 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 180 0 0 {name=Mn1a W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 180 0 0 {name=Mn1a W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {unit nfet mirror} 1870 206 0 0 0.2 0.2 {}
 N 1860 180 1860 210 {lab=vss}
 N 1860 210 1860 300 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 180 0 0 {name=Mn1b W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 180 0 0 {name=Mn1b W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {unit nfet mirror} 2070 206 0 0 0.2 0.2 {}
 N 2060 180 2060 210 {lab=vss}
 N 2060 210 2060 300 {lab=vss}
@@ -228,7 +233,8 @@ N 2680 250 2680 180 {lab=zc}
 T {pfet stage feed} 2600 -470 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2740 -280 0 1 {name=Mpo W=12 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror diode
-at 15 uA} 2710 -254 0 1 0.2 0.2 {}
+at 15 uA, lvt and small:
+its gates set the gpo pole} 2710 -254 0 1 0.2 0.2 {}
 N 2720 -400 2720 -310 {lab=vdd}
 N 2720 -310 2720 -280 {lab=vdd}
 N 2720 -250 2720 -190 {lab=pos}
@@ -256,12 +262,12 @@ C {lab_pin.sym} 2680 60 0 0 {name=l29 lab=nc}
 C {lab_pin.sym} 2720 60 0 1 {name=l30 lab=vss}
 N 2720 90 2720 150 {lab=pfm}
 C {lab_wire.sym} 2720 120 0 0 {name=l31 lab=pfm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 180 0 0 {name=Mfn W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 180 0 0 {name=Mfn W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {unit nfet mirror} 2730 206 0 0 0.2 0.2 {}
 N 2720 180 2720 210 {lab=vss}
 N 2720 210 2720 300 {lab=vss}
 T {outp sink reference} 2920 -470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -280 0 0 {name=Mks W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -280 0 0 {name=Mks W=24 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {unit source at the
 zc bias Vsd} 3030 -254 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2980 -280 0 0 {name=l32 lab=pb}
@@ -293,9 +299,10 @@ C {lab_pin.sym} 2980 60 0 0 {name=l37 lab=nc}
 C {lab_pin.sym} 3020 60 0 1 {name=l38 lab=vss}
 N 3020 90 3020 150 {lab=kgs}
 C {lab_wire.sym} 3020 120 0 0 {name=l39 lab=kgs}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 180 0 1 {name=Mkd W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {unit diode for
-the outp sinks} 3010 206 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 180 0 1 {name=Mkd W=12 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {unit diode for the
+outp sinks, L=3 for
+matching} 3010 206 0 1 0.2 0.2 {}
 N 3020 180 3020 210 {lab=vss}
 N 3020 210 3020 300 {lab=vss}
 T {outp copy} 3300 -470 0 0 0.3 0.3 {}
@@ -332,15 +339,15 @@ N 3580 120 3580 150 {lab=opm}
 N 3580 120 3780 120 {lab=opm}
 N 3780 120 3780 150 {lab=opm}
 C {lab_wire.sym} 3480 120 0 0 {name=l45 lab=opm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 180 0 0 {name=Mp2a W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 180 0 0 {name=Mp2a W=12 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {unit DC cancel} 3390 206 0 0 0.2 0.2 {}
 N 3380 180 3380 210 {lab=vss}
 N 3380 210 3380 300 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 180 0 0 {name=Mp2b W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3560 180 0 0 {name=Mp2b W=12 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {unit DC cancel} 3590 206 0 0 0.2 0.2 {}
 N 3580 180 3580 210 {lab=vss}
 N 3580 210 3580 300 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3760 180 0 0 {name=Mp2c W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3760 180 0 0 {name=Mp2c W=12 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {unit DC cancel} 3790 206 0 0 0.2 0.2 {}
 N 3780 180 3780 210 {lab=vss}
 N 3780 210 3780 300 {lab=vss}
