@@ -177,7 +177,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 -200 0 1 {name=Mp1a W=10 L=0.8 nf=1 mult
 T {unit pfet mirror, wide for a
 low Vsg under the resistor} 2550 -174 0 1 0.2 0.2 {}
 C {lab_pin.sym} 2560 -200 0 0 {name=l223 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 2560 -265 0 1 {name=Rp1a W=1 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2560 -265 0 1 {name=Rp1a W=1 L=7 model=res_high_po spiceprefix=X mult=1}
 T {degeneration, as Rp1b} 2530 -290 0 1 0.2 0.2 {}
 N 2560 -300 2560 -295 {lab=vdd}
 N 2560 -235 2560 -230 {lab=rp1a}
@@ -187,10 +187,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -200 0 0 {name=Mp1b W=10 L=0.8 nf=1 mult
 T {unit pfet mirror, wide for a
 low Vsg under the resistor} 2750 -174 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2720 -200 0 1 {name=l225 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 2720 -265 0 0 {name=Rp1b W=1 L=14 model=res_high_po spiceprefix=X mult=1}
-T {4.9 kOhm, 50 mV: spends the
-headroom left at slow on
-less mismatch and distortion} 2750 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2720 -265 0 0 {name=Rp1b W=1 L=7 model=res_high_po spiceprefix=X mult=1}
+T {2.5 kOhm, 25 mV: 50 mV left
+Mcgin in deep triode at the
+slow all-pass peak} 2750 -290 0 0 0.2 0.2 {}
 N 2720 -300 2720 -295 {lab=vdd}
 N 2720 -235 2720 -230 {lab=rp1b}
 C {lab_wire.sym} 2720 -232 0 0 {name=l234 lab=rp1b}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 2980 460 0 0 {name=l31 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 -200 0 0 {name=Mn2f W=10 L=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror, half scale} 3090 -174 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3060 -200 0 1 {name=l227 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 3060 -265 0 0 {name=Rn2f W=1 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3060 -265 0 0 {name=Rn2f W=1 L=7 model=res_high_po spiceprefix=X mult=1}
 T {degeneration, as Rp1b} 3090 -290 0 0 0.2 0.2 {}
 N 3060 -300 3060 -295 {lab=vdd}
 N 3060 -235 3060 -230 {lab=rn2f}
@@ -425,7 +425,7 @@ C {lab_pin.sym} 5220 460 0 0 {name=l92 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 -200 0 0 {name=Mcxnp W=10 L=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror, half scale} 5330 -174 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5300 -200 0 1 {name=l229 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 5300 -265 0 0 {name=Rcxnp W=1 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5300 -265 0 0 {name=Rcxnp W=1 L=7 model=res_high_po spiceprefix=X mult=1}
 T {degeneration, as Rp1b} 5330 -290 0 0 0.2 0.2 {}
 N 5300 -300 5300 -295 {lab=vdd}
 N 5300 -235 5300 -230 {lab=rcxnp}
@@ -479,7 +479,7 @@ C {lab_pin.sym} 5820 460 0 0 {name=l109 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5880 -200 0 0 {name=Mczp W=10 L=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror, half scale} 5930 -174 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5900 -200 0 1 {name=l231 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 5900 -265 0 0 {name=Rczp W=1 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5900 -265 0 0 {name=Rczp W=1 L=7 model=res_high_po spiceprefix=X mult=1}
 T {degeneration, as Rp1b} 5930 -290 0 0 0.2 0.2 {}
 N 5900 -300 5900 -295 {lab=vdd}
 N 5900 -235 5900 -230 {lab=rczp}
