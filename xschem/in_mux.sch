@@ -114,9 +114,10 @@ T {weak diode sets nfet
 cascode gates} 1150 346 0 0 0.2 0.2 {}
 N 1120 320 1120 350 {lab=vss}
 N 1120 350 1120 460 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 -200 0 0 {name=Mncs W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -200 0 0 {name=Mncs W=0.42 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {trickle that starts the
-cascode bias loop} 1490 -174 0 0 0.2 0.2 {}
+cascode bias loop, L=10 as
+L=20 leaves its model bin} 1490 -174 0 0 0.2 0.2 {}
 N 1460 -200 1460 -230 {lab=vdd}
 N 1460 -230 1460 -300 {lab=vdd}
 C {lab_pin.sym} 1420 -200 0 0 {name=l13 lab=vss}
