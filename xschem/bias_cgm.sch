@@ -406,7 +406,7 @@ N 940 860 880 860 {lab=pcr2}
 N 880 860 880 800 {lab=pcr2}
 N 880 800 900 800 {lab=pcr2}
 C {lab_wire.sym} 910 860 0 0 {name=l73 lab=pcr2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 920 0 0 {name=qcb W=24 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 920 0 0 {name=qcb W=12 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {cascode replica, half size} 970 946 0 0 0.2 0.2 {}
 C {lab_pin.sym} 940 920 0 1 {name=l74 lab=vdd}
 N 940 950 940 990 {lab=pcr}
@@ -442,8 +442,9 @@ N 1580 800 1580 770 {lab=vdd}
 N 1580 770 1580 700 {lab=vdd}
 N 1580 830 1580 890 {lab=b1}
 C {lab_wire.sym} 1580 860 0 0 {name=l80 lab=b1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 920 0 0 {name=qc1 W=48 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {cascode} 1610 946 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 920 0 0 {name=qc1 W=24 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode, narrow for less
+well and overlap on the pin} 1610 946 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 920 0 1 {name=l81 lab=vdd}
 N 1580 950 1580 1060 {lab=ib_mux}
 N 1580 1060 1580 1170 {lab=ib_mux}
@@ -461,8 +462,8 @@ N 1900 800 1900 770 {lab=vdd}
 N 1900 770 1900 700 {lab=vdd}
 N 1900 830 1900 890 {lab=b2}
 C {lab_wire.sym} 1900 860 0 0 {name=l84 lab=b2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 920 0 0 {name=qc2 W=48 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {cascode} 1930 946 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 920 0 0 {name=qc2 W=24 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode, as qc1} 1930 946 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1900 920 0 1 {name=l85 lab=vdd}
 N 1900 950 1900 1060 {lab=ib_out}
 N 1900 1060 1900 1170 {lab=ib_out}
@@ -657,8 +658,9 @@ C {lab_pin.sym} 5480 -80 0 0 {name=l139 lab=vss}
 N 5500 -50 5500 60 {lab=pgf}
 N 5500 60 5540 60 {lab=pgf}
 C {lab_wire.sym} 5500 0 0 0 {name=l140 lab=pgf}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 60 0 0 {name=cpgf W=20 L=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {gate cap to vdd} 5530 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 60 0 0 {name=cpgf W=96 L=8 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {6 pF to vdd, so the
+gate follows vdd ripple} 5530 120 0 0 0.2 0.2 {}
 N 5580 30 5580 -300 {lab=vdd}
 C {lab_pin.sym} 5580 60 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 5580 90 0 1 {name=l142 lab=vdd}
@@ -670,8 +672,9 @@ C {lab_pin.sym} 5780 -80 0 0 {name=l144 lab=vss}
 N 5800 -50 5800 60 {lab=pcbf}
 N 5800 60 5840 60 {lab=pcbf}
 C {lab_wire.sym} 5800 0 0 0 {name=l145 lab=pcbf}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5860 60 0 0 {name=cpcbf W=20 L=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {gate cap to vdd} 5830 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5860 60 0 0 {name=cpcbf W=96 L=8 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {6 pF to vdd, so the
+gate follows vdd ripple} 5830 120 0 0 0.2 0.2 {}
 N 5880 30 5880 -300 {lab=vdd}
 C {lab_pin.sym} 5880 60 0 1 {name=l146 lab=vdd}
 C {lab_pin.sym} 5880 90 0 1 {name=l147 lab=vdd}
@@ -683,8 +686,9 @@ C {lab_pin.sym} 6080 -80 0 0 {name=l149 lab=vss}
 N 6100 -50 6100 60 {lab=prf}
 N 6100 60 6140 60 {lab=prf}
 C {lab_wire.sym} 6100 0 0 0 {name=l150 lab=prf}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6160 60 0 0 {name=cprf W=20 L=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {gate cap to vdd} 6130 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6160 60 0 0 {name=cprf W=96 L=8 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {6 pF to vdd, so the
+gate follows vdd ripple} 6130 120 0 0 0.2 0.2 {}
 N 6180 30 6180 -300 {lab=vdd}
 C {lab_pin.sym} 6180 60 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 6180 90 0 1 {name=l152 lab=vdd}
@@ -696,8 +700,9 @@ C {lab_pin.sym} 6380 -80 0 0 {name=l154 lab=vss}
 N 6400 -50 6400 60 {lab=pcrf}
 N 6400 60 6440 60 {lab=pcrf}
 C {lab_wire.sym} 6400 0 0 0 {name=l155 lab=pcrf}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6460 60 0 0 {name=cpcrf W=20 L=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {gate cap to vdd} 6430 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6460 60 0 0 {name=cpcrf W=96 L=8 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {6 pF to vdd, so the
+gate follows vdd ripple} 6430 120 0 0 0.2 0.2 {}
 N 6480 30 6480 -300 {lab=vdd}
 C {lab_pin.sym} 6480 60 0 1 {name=l156 lab=vdd}
 C {lab_pin.sym} 6480 90 0 1 {name=l157 lab=vdd}
