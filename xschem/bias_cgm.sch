@@ -436,15 +436,16 @@ N 1260 770 1260 700 {lab=vdd}
 C {lab_pin.sym} 1220 800 0 0 {name=l79 lab=en}
 N 1260 830 1260 990 {lab=pcr}
 T {reference outputs} 1500 560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 800 0 0 {name=q1 W=48 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {mirror unit} 1610 826 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 800 0 0 {name=q1 W=72 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {1.5 units, 15 uA: in_mux
+copies swing 50% at most} 1610 826 0 0 0.2 0.2 {}
 N 1580 800 1580 770 {lab=vdd}
 N 1580 770 1580 700 {lab=vdd}
 N 1580 830 1580 890 {lab=b1}
 C {lab_wire.sym} 1580 860 0 0 {name=l80 lab=b1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 920 0 0 {name=qc1 W=24 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {cascode, narrow for less
-well and overlap on the pin} 1610 946 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 920 0 0 {name=qc1 W=36 L=0.5 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode at the replica's density,
+narrow for less well on the pin} 1610 946 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 920 0 1 {name=l81 lab=vdd}
 N 1580 950 1580 1060 {lab=ib_mux}
 N 1580 1060 1580 1170 {lab=ib_mux}

@@ -35,10 +35,10 @@ N 100 460 440 460 {lab=vss}
 N 440 460 780 460 {lab=vss}
 N 780 460 1120 460 {lab=vss}
 C {lab_pin.sym} 0 460 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 320 0 1 {name=Mref W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {unit sink at 10 uA, 4x area
-for 0.9% sigma in the zn offset;
-L=6 raised all-pass THD} 90 346 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 320 0 1 {name=Mref W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {unit sink at 15 uA, W/L as at 10 uA;
+the area holds the zn offset
+at the higher current} 90 346 0 1 0.2 0.2 {}
 N 100 320 100 350 {lab=vss}
 N 100 350 100 460 {lab=vss}
 N 100 290 100 260 {lab=ibias}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 400 200 0 0 {name=l5 lab=nc}
 C {lab_pin.sym} 440 200 0 1 {name=l6 lab=vss}
 N 440 230 440 290 {lab=pbs}
 C {lab_wire.sym} 440 260 0 0 {name=l7 lab=pbs}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 320 0 0 {name=Mpbn W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 320 0 0 {name=Mpbn W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit sink} 470 346 0 0 0.2 0.2 {}
 N 440 320 440 350 {lab=vss}
 N 440 350 440 460 {lab=vss}
@@ -83,12 +83,12 @@ N 780 -140 720 -140 {lab=pc}
 N 720 -140 720 -200 {lab=pc}
 N 720 -200 740 -200 {lab=pc}
 C {lab_wire.sym} 780 0 0 0 {name=l8 lab=pc}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 320 0 0 {name=Mpcn W=8 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {half unit, 5 uA} 810 346 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 320 0 0 {name=Mpcn W=12 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {half unit, 7.5 uA} 810 346 0 0 0.2 0.2 {}
 N 780 320 780 350 {lab=vss}
 N 780 350 780 460 {lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=Mncp W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {half unit, 5 uA} 1150 -174 0 0 0.2 0.2 {}
+T {half unit, 7.5 uA} 1150 -174 0 0 0.2 0.2 {}
 N 1120 -200 1120 -230 {lab=vdd}
 N 1120 -230 1120 -300 {lab=vdd}
 C {lab_pin.sym} 1080 -200 0 0 {name=l9 lab=pb}
@@ -157,7 +157,7 @@ the same density} 1910 346 0 0 0.2 0.2 {}
 N 1880 320 1880 350 {lab=vss}
 N 1880 350 1880 460 {lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 -200 0 0 {name=Mbld W=12 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {7.5 uA, booster and its
+T {11 uA, booster and its
 replica load} 2170 -174 0 0 0.2 0.2 {}
 N 2140 -200 2140 -230 {lab=vdd}
 N 2140 -230 2140 -300 {lab=vdd}
@@ -167,16 +167,17 @@ N 2140 0 2140 60 {lab=gin}
 N 2140 60 2140 100 {lab=gin}
 N 2140 60 2520 60 {lab=gin}
 C {lab_wire.sym} 2300 60 0 0 {name=l19 lab=gin}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 130 0 1 {name=Mbst W=3 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {small gm keeps the input loop
-near 60 deg margin} 2130 156 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 130 0 1 {name=Mbst W=6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W=6 holds iin 30 mV lower
+for Mcgin at slow; small gm
+keeps the input loop stable} 2130 156 0 1 0.2 0.2 {}
 N 2140 130 2140 160 {lab=vss}
 N 2140 160 2140 460 {lab=vss}
 N 2180 130 2560 130 {lab=iin}
 C {lab_wire.sym} 2360 130 0 0 {name=l20 lab=iin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 -200 0 1 {name=Mp1a W=10 L=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {unit pfet mirror, wide for a
-low Vsg under the resistor} 2550 -174 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 -200 0 1 {name=Mp1a W=15 L=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {unit pfet mirror, L=1.2 for
+match at 15 uA} 2550 -174 0 1 0.2 0.2 {}
 C {lab_pin.sym} 2560 -200 0 0 {name=l223 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2560 -265 0 1 {name=Rp1a W=1 L=7 model=res_high_po spiceprefix=X mult=1}
 T {degeneration, as Rp1b} 2530 -290 0 1 0.2 0.2 {}
@@ -184,14 +185,14 @@ N 2560 -300 2560 -295 {lab=vdd}
 N 2560 -235 2560 -230 {lab=rp1a}
 C {lab_wire.sym} 2560 -232 0 0 {name=l233 lab=rp1a}
 C {lab_pin.sym} 2580 -265 0 1 {name=l224 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -200 0 0 {name=Mp1b W=10 L=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {unit pfet mirror, wide for a
-low Vsg under the resistor} 2750 -174 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -200 0 0 {name=Mp1b W=15 L=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {unit pfet mirror, L=1.2 for
+match at 15 uA} 2750 -174 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2720 -200 0 1 {name=l225 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2720 -265 0 0 {name=Rp1b W=1 L=7 model=res_high_po spiceprefix=X mult=1}
-T {2.5 kOhm, 25 mV: 50 mV left
-Mcgin in deep triode at the
-slow all-pass peak} 2750 -290 0 0 0.2 0.2 {}
+T {2.5 kOhm, 38 mV: more
+leaves Mcgin in deep triode
+at the slow all-pass peak} 2750 -290 0 0 0.2 0.2 {}
 N 2720 -300 2720 -295 {lab=vdd}
 N 2720 -235 2720 -230 {lab=rp1b}
 C {lab_wire.sym} 2720 -232 0 0 {name=l234 lab=rp1b}
@@ -214,7 +215,7 @@ N 2640 -20 2640 -200 {lab=gp}
 C {lab_wire.sym} 2600 -20 0 0 {name=l24 lab=gp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 60 0 0 {name=Mcgin W=20 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {weak inversion for
-gm at 20 uA} 2590 86 0 0 0.2 0.2 {}
+gm at 30 uA} 2590 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2560 60 0 1 {name=l25 lab=vss}
 N 2560 90 2560 130 {lab=iin}
 N 2560 130 2560 170 {lab=iin}
@@ -227,12 +228,12 @@ N 2560 260 2560 290 {lab=sinks}
 N 2560 260 2720 260 {lab=sinks}
 N 2720 260 2720 290 {lab=sinks}
 C {lab_wire.sym} 2640 260 0 0 {name=l28 lab=sinks}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2580 320 0 1 {name=Msink1 W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2580 320 0 1 {name=Msink1 W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit sink, area of
 the reference} 2550 346 0 1 0.2 0.2 {}
 N 2560 320 2560 350 {lab=vss}
 N 2560 350 2560 460 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 320 0 0 {name=Msink2 W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 320 0 0 {name=Msink2 W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit sink, area of
 the reference} 2750 346 0 0 0.2 0.2 {}
 N 2720 320 2720 350 {lab=vss}
@@ -244,7 +245,7 @@ N 2980 -300 3060 -300 {lab=vdd}
 C {lab_pin.sym} 2980 -300 0 0 {name=l30 lab=vdd}
 N 2980 460 3060 460 {lab=vss}
 C {lab_pin.sym} 2980 460 0 0 {name=l31 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 -200 0 0 {name=Mn2f W=10 L=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 -200 0 0 {name=Mn2f W=15 L=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror, half scale} 3090 -174 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3060 -200 0 1 {name=l227 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 3060 -265 0 0 {name=Rn2f W=1 L=7 model=res_high_po spiceprefix=X mult=1}
@@ -423,7 +424,7 @@ N 5220 -300 5300 -300 {lab=vdd}
 C {lab_pin.sym} 5220 -300 0 0 {name=l91 lab=vdd}
 N 5220 460 5300 460 {lab=vss}
 C {lab_pin.sym} 5220 460 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 -200 0 0 {name=Mcxnp W=10 L=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 -200 0 0 {name=Mcxnp W=15 L=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror, half scale} 5330 -174 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5300 -200 0 1 {name=l229 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 5300 -265 0 0 {name=Rcxnp W=1 L=7 model=res_high_po spiceprefix=X mult=1}
@@ -464,7 +465,7 @@ C {lab_pin.sym} 5260 200 0 0 {name=l104 lab=nc}
 C {lab_pin.sym} 5300 200 0 1 {name=l105 lab=vss}
 N 5300 230 5300 290 {lab=cxnm}
 C {lab_wire.sym} 5300 260 0 0 {name=l106 lab=cxnm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5280 320 0 0 {name=Mcxnn W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5280 320 0 0 {name=Mcxnn W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit DC cancel} 5330 346 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5260 320 0 0 {name=l107 lab=ibias}
 N 5300 320 5300 350 {lab=vss}
@@ -477,7 +478,7 @@ C {lab_pin.sym} 5820 -300 0 0 {name=l108 lab=vdd}
 N 5820 460 5900 460 {lab=vss}
 N 5900 460 6060 460 {lab=vss}
 C {lab_pin.sym} 5820 460 0 0 {name=l109 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5880 -200 0 0 {name=Mczp W=10 L=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5880 -200 0 0 {name=Mczp W=15 L=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {unit pfet mirror, half scale} 5930 -174 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5900 -200 0 1 {name=l231 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 5900 -265 0 0 {name=Rczp W=1 L=7 model=res_high_po spiceprefix=X mult=1}
@@ -508,12 +509,12 @@ N 5900 260 5900 290 {lab=zsm}
 N 5900 260 6060 260 {lab=zsm}
 N 6060 260 6060 290 {lab=zsm}
 C {lab_wire.sym} 5980 260 0 0 {name=l117 lab=zsm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5920 320 0 1 {name=Mzs1 W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5920 320 0 1 {name=Mzs1 W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit fold sink, area
 of the reference} 5890 346 0 1 0.2 0.2 {}
 N 5900 320 5900 350 {lab=vss}
 N 5900 350 5900 460 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6040 320 0 0 {name=Mzs2 W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6040 320 0 0 {name=Mzs2 W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit fold sink, area
 of the reference} 6090 346 0 0 0.2 0.2 {}
 N 6060 320 6060 350 {lab=vss}
@@ -708,7 +709,7 @@ C {lab_pin.sym} 8900 200 0 0 {name=l219 lab=nc}
 C {lab_pin.sym} 8940 200 0 1 {name=l220 lab=vss}
 N 8940 230 8940 290 {lab=pbzs}
 C {lab_wire.sym} 8940 260 0 0 {name=l221 lab=pbzs}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 8920 320 0 0 {name=Mpbzn W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 8920 320 0 0 {name=Mpbzn W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {unit sink} 8970 346 0 0 0.2 0.2 {}
 C {lab_pin.sym} 8900 320 0 0 {name=l222 lab=ibias}
 N 8940 320 8940 350 {lab=vss}
