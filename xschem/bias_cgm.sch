@@ -660,7 +660,7 @@ N 5500 -50 5500 60 {lab=pgf}
 N 5500 60 5540 60 {lab=pgf}
 C {lab_wire.sym} 5500 0 0 0 {name=l140 lab=pgf}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 60 0 0 {name=cpgf W=96 L=8 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {6 pF to vdd: this line feeds
+T {5 pF to vdd: this line feeds
 ib_diff, ib_gm and vref, and
 its ripple sets the bias share} 5530 120 0 0 0.2 0.2 {}
 N 5580 30 5580 -300 {lab=vdd}
@@ -675,7 +675,7 @@ N 5800 -50 5800 60 {lab=pcbf}
 N 5800 60 5840 60 {lab=pcbf}
 C {lab_wire.sym} 5800 0 0 0 {name=l145 lab=pcbf}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5860 60 0 0 {name=cpcbf W=20 L=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {gate cap to vdd; 6 pF here
+T {0.5 pF to vdd; 5 pF here
 gains under 0.5 uA/V} 5830 120 0 0 0.2 0.2 {}
 N 5880 30 5880 -300 {lab=vdd}
 C {lab_pin.sym} 5880 60 0 1 {name=l146 lab=vdd}
@@ -689,7 +689,7 @@ N 6100 -50 6100 60 {lab=prf}
 N 6100 60 6140 60 {lab=prf}
 C {lab_wire.sym} 6100 0 0 0 {name=l150 lab=prf}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6160 60 0 0 {name=cprf W=20 L=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {gate cap to vdd; 6 pF here
+T {0.5 pF to vdd; 5 pF here
 gains under 0.5 uA/V} 6130 120 0 0 0.2 0.2 {}
 N 6180 30 6180 -300 {lab=vdd}
 C {lab_pin.sym} 6180 60 0 1 {name=l151 lab=vdd}
@@ -703,7 +703,7 @@ N 6400 -50 6400 60 {lab=pcrf}
 N 6400 60 6440 60 {lab=pcrf}
 C {lab_wire.sym} 6400 0 0 0 {name=l155 lab=pcrf}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6460 60 0 0 {name=cpcrf W=20 L=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {gate cap to vdd; 6 pF here
+T {0.5 pF to vdd; 5 pF here
 gains under 0.5 uA/V} 6430 120 0 0 0.2 0.2 {}
 N 6480 30 6480 -300 {lab=vdd}
 C {lab_pin.sym} 6480 60 0 1 {name=l156 lab=vdd}
