@@ -688,9 +688,10 @@ C {lab_pin.sym} 6080 -80 0 0 {name=l149 lab=vss}
 N 6100 -50 6100 60 {lab=prf}
 N 6100 60 6140 60 {lab=prf}
 C {lab_wire.sym} 6100 0 0 0 {name=l150 lab=prf}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6160 60 0 0 {name=cprf W=20 L=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {0.5 pF to vdd; 5 pF here
-gains under 0.5 uA/V} 6130 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6160 60 0 0 {name=cprf W=48 L=8 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {2.5 pF to vdd: keeps IREF
+ripple out of the 15 uA mux
+feed, at half the area of 5 pF} 6130 120 0 0 0.2 0.2 {}
 N 6180 30 6180 -300 {lab=vdd}
 C {lab_pin.sym} 6180 60 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 6180 90 0 1 {name=l152 lab=vdd}
