@@ -437,8 +437,7 @@ C {lab_pin.sym} 1220 800 0 0 {name=l79 lab=en}
 N 1260 830 1260 990 {lab=pcr}
 T {reference outputs} 1500 560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 800 0 0 {name=q1 W=72 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {1.5 units, 15 uA: in_mux
-copies swing 50% at most} 1610 826 0 0 0.2 0.2 {}
+T {1.5 units: 15 uA for in_mux} 1610 826 0 0 0.2 0.2 {}
 N 1580 800 1580 770 {lab=vdd}
 N 1580 770 1580 700 {lab=vdd}
 N 1580 830 1580 890 {lab=b1}

@@ -168,9 +168,8 @@ N 2140 60 2140 100 {lab=gin}
 N 2140 60 2520 60 {lab=gin}
 C {lab_wire.sym} 2300 60 0 0 {name=l19 lab=gin}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 130 0 1 {name=Mbst W=6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {W=6 holds iin 30 mV lower
-for Mcgin at slow; small gm
-keeps the input loop stable} 2130 156 0 1 0.2 0.2 {}
+T {W=6 sets iin 30 mV lower for
+Mcgin; small gm for the loop} 2130 156 0 1 0.2 0.2 {}
 N 2140 130 2140 160 {lab=vss}
 N 2140 160 2140 460 {lab=vss}
 N 2180 130 2560 130 {lab=iin}
