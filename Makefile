@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch
 # Draw the CDTA core in Magic, and netlist its schematics without wire loads for LVS
 layout: $(LAYOUTS:%=build/mag/%.mag) $(LAYOUTS:%=build/lvs/%.spice)
 
-build/mag/%.mag: layout/%.tcl
+build/mag/%.mag: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/mag
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null 2>&1 | tee build/mag/$*.log | grep --line-buffered '^$*:' || true
