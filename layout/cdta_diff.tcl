@@ -5,22 +5,23 @@ source [file join [file dirname [info script]] draw.tcl]
 # Sizes as drawn in the schematic, W and L (um), and the fingers each device is split into
 size enable        1     0.15      ;# XMenp
 size switch        0.5   0.15      ;# XMenn and the power-down switches
-size sink          4     2         ;# XMbias, XMbld, XMcps, XMsp1..3, XMsn1..3
+size sink          4     2         ;# XMbias, XMbld, XMcps
+size sink_pair     8     2     2   ;# XMsp1..3, XMsn1..3
 size load          8     1         ;# XMbdi, XMcns, XMlp, XMln
-size XMcpd         2.6   1
+size XMcpd         2.2   1
 size XMcnd         10    0.5   2
 size common_gate   16    0.5   2   ;# XMcgp, XMcgn
 size booster       4     0.5       ;# XMbp, XMbn
-size cascode       320   1     8   ;# XMpci, XMpco, XMqci, XMqcz, XMqcc, four two-finger units each
-size top           28    1.4   2   ;# XMpmi, XMpmo, XMqmi, XMqmz, XMqmc, two units each
-size copy_cascode  30    0.5   2   ;# XMnci, XMncz, XMncc, two units each
-size copy          60    2     4   ;# XMnmi, XMnmz, XMnmc, four units each
+size cascode       240   1     8   ;# XMpci, XMpco, XMqci, XMqcz, XMqcc, four two-finger units each
+size top           56    1.4   2   ;# XMpmi, XMpmo, XMqmi, XMqmz, XMqmc, two units each
+size copy_cascode  60    0.5   4   ;# XMnci, XMncz, XMncc, two two-finger units each
+size copy          120   2     8   ;# XMnmi, XMnmz, XMnmc, four two-finger units each
 
 # Poly resistors and MIM caps, W and L as in the schematic (um)
 size XRcn          0.69  56
-size XRpi          0.35  2
-size XRqi          0.35  2
-size XRni          0.35  1.5
+size XRpi          0.35  1
+size XRqi          0.35  1
+size XRni          0.35  0.75
 size XCcp          8     8
 size XCcn          5     5
 
@@ -46,14 +47,14 @@ proc skip {width} {
 }
 
 # Draw a well tap column between units, strapped down to a track.
-# A 40 um finger would otherwise sit more than 15 um from every tap (LU.3).
+# A long finger would otherwise sit more than 15 um from every tap (LU.3).
 proc tap {net} {
     global row cursor
     set x [expr {$cursor + 0.185}]
     set cursor [expr {$x + 0.485}]
     set h [expr {$row(height) - 0.4}]
     box values [um $x] [um $row(y)] [um $x] [um $row(y)]
-    sky130::draw_contact 0 $h 0 0.08 0.17 nsd nsc li vert
+    sky130::draw_contact 0 $h 0.12 0.08 0.17 nsd nsc li vert
     box values [um [expr {$x - 0.085}]] [um [expr {$row(y) - $h / 2.0 + 0.1}]] \
         [um [expr {$x + 0.085}]] [um [expr {$row(y) + $h / 2.0 - 0.1}]]
     sky130::mcon_draw vert
@@ -102,11 +103,9 @@ proc capacitor {size top bottom} {
 row 1.5 [expr {max($w(copy), $w(copy_cascode))}] {gni dcp vcn enb} {vss sni snz snc dcp vss/1 z vss/2 zc}
 group $x0
 dummy $nfet copy 1 vss
-set turn 0
 foreach side {z c i i c z z c i i c z} {
     set gate [expr {$side eq "i" ? "gni" : "dcp"}]
-    unit $nfet copy 1 $gate [expr {$turn ? [list vss sn$side] : [list sn$side vss]}]
-    set turn [expr {!$turn}]
+    unit $nfet copy 2 $gate [list vss sn$side vss]
 }
 dummy $nfet copy 1 vss
 ring p vss
@@ -115,7 +114,7 @@ ring p vss
 group [expr {$end + 2.6}]
 dummy $nfet copy_cascode 1 vss
 foreach side {z c i i c z} drain {z zc dcp dcp zc z} {
-    unit $nfet copy_cascode 1 vcn [list $drain sn$side]
+    unit $nfet copy_cascode 2 vcn [list sn$side $drain sn$side]
 }
 dummy $nfet copy_cascode 1 vss
 ring p vss
@@ -209,14 +208,18 @@ tracks
 puts "$cell: mirror top row placed"
 
 # Place the sink units of both inputs, with the bias copies, in common centroid about the bias diode
-set height [expr {max($w(common_gate), $w(sink), $w(booster), $w(XMcnd), $l(XCcp))}]
+set height [expr {max($w(common_gate), $w(sink_pair), $w(booster), $w(XMcnd), $l(XCcp))}]
 row [expr {$row(top) + 2.6}] $height {ibias p gp cnd gn n enb en} {vss pb vcp dp dn ibias p gp cnd gn n enb vcn}
 group $x0
 dummy $nfet sink 1 vss
 set turn 0
 foreach drain {p n pb n ibias p vcp p n} {
-    unit $nfet sink 1 ibias [expr {$turn ? [list vss $drain] : [list $drain vss]}]
-    set turn [expr {!$turn}]
+    if {$drain in {p n}} {
+        unit $nfet sink_pair 2 ibias [list vss $drain vss]
+    } else {
+        unit $nfet sink 1 ibias [expr {$turn ? [list vss $drain] : [list $drain vss]}]
+        set turn [expr {!$turn}]
+    }
 }
 dummy $nfet sink 1 vss
 ring p vss

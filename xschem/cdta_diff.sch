@@ -154,9 +154,9 @@ T {pfet cascode bias} 1940 -1060 0 0 0.3 0.3 {}
 T {Retune Mcpd after any change to the pfet mirrors, because at
 ff, 1.62 V and 125 C the mirror tops and their input cascodes
 share only about 0.1 V of margin.} 1940 -1015 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -760 0 0 {name=Mcpd W=2.6 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W leaves the mirror tops
-50 mV at ff, 1.62 V, 125 C} 2110 -774 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -760 0 0 {name=Mcpd W=2.2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W shares 50 mV between mirror
+tops and cascodes at ff, 1.62 V} 2110 -774 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 -760 0 1 {name=l18 lab=vdd}
 N 2000 -790 2000 -900 {lab=vdd}
 N 2000 -730 2000 -680 {lab=vcp}
@@ -180,6 +180,8 @@ N 2400 -650 2400 -900 {lab=vdd}
 N 2400 -590 2400 -540 {lab=vcp}
 N 2400 -540 2000 -540 {lab=vcp}
 T {p input branch} 2740 -1060 0 0 0.3 0.3 {}
+T {Six sink units hold the 15 uA all-pass peak
+to 40% of the branch current at slow.} 2740 -1015 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 -340 0 0 {name=Ccp W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {60 deg margin with
 0.3 pF on p} 2775 -290 0 0 0.2 0.2 {}
@@ -214,20 +216,20 @@ N 3360 -270 3520 -270 {lab=p}
 N 3520 -270 3780 -270 {lab=p}
 N 3780 -270 4040 -270 {lab=p}
 N 3360 -270 3360 -170 {lab=p}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 -200 0 0 {name=Msp1 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {one of three units,
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -200 0 0 {name=Msp1 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two of six units,
 L=2 for ro} 3630 -214 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3520 -200 0 1 {name=l29 lab=vss}
 N 3520 -170 3520 0 {lab=vss}
 N 3520 -270 3520 -230 {lab=p}
-C {sky130_fd_pr/nfet_01v8.sym} 3760 -200 0 0 {name=Msp2 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {one of three units,
+C {sky130_fd_pr/nfet_01v8.sym} 3760 -200 0 0 {name=Msp2 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two of six units,
 L=2 for ro} 3890 -214 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3780 -200 0 1 {name=l30 lab=vss}
 N 3780 -170 3780 0 {lab=vss}
 N 3780 -270 3780 -230 {lab=p}
-C {sky130_fd_pr/nfet_01v8.sym} 4020 -200 0 0 {name=Msp3 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {one of three units,
+C {sky130_fd_pr/nfet_01v8.sym} 4020 -200 0 0 {name=Msp3 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two of six units,
 L=2 for ro} 4150 -214 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4040 -200 0 1 {name=l31 lab=vss}
 N 4040 -170 4040 0 {lab=vss}
@@ -256,8 +258,8 @@ C {lab_pin.sym} 3560 -620 0 0 {name=l35 lab=en}
 N 3600 -650 3600 -900 {lab=vdd}
 N 3600 -590 3600 -500 {lab=dp}
 N 3600 -500 3800 -500 {lab=dp}
-C {sky130_fd_pr/res_high_po.sym} 3800 -620 0 0 {name=Rpi W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
-T {about 2 kOhm, L=8 left
+C {sky130_fd_pr/res_high_po.sym} 3800 -620 0 0 {name=Rpi W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
+T {about 1 kOhm, L=8 left
 this loop at 37 deg} 3815 -580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3780 -620 0 0 {name=l36 lab=vss}
 N 4000 -760 3800 -760 {lab=gpi}
@@ -265,18 +267,18 @@ N 3800 -760 3800 -650 {lab=gpi}
 C {lab_wire.sym} 3900 -760 0 0 {name=l111 lab=gpi}
 N 3800 -590 3800 -500 {lab=dp}
 N 3800 -500 4040 -500 {lab=dp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4020 -760 0 0 {name=Mpmi W=28 L=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4020 -760 0 0 {name=Mpmi W=56 L=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {L=1.4 trades z to zc match
 against the n-path pole that
-lifts Q; W/L=20 keeps Vgs
+lifts Q; W/L=40 keeps Vgs
 above two Vdsat when hot} 4150 -774 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4040 -760 0 1 {name=l37 lab=vdd}
 N 4040 -790 4040 -900 {lab=vdd}
 N 4040 -730 4040 -650 {lab=spi}
 C {lab_wire.sym} 4040 -690 0 0 {name=l112 lab=spi}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4020 -620 0 0 {name=Mpci W=320 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {wide for low Vdsat
-at ff, 1.62 V, 125 C} 4150 -634 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4020 -620 0 0 {name=Mpci W=240 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {just wide enough for
+ff, 1.62 V, 125 C} 4150 -634 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4040 -620 0 1 {name=l38 lab=vdd}
 C {lab_pin.sym} 4000 -620 0 0 {name=l39 lab=vcp}
 N 4040 -590 4040 -500 {lab=dp}
@@ -286,16 +288,16 @@ N 4040 -460 4400 -460 {lab=dp}
 C {lab_wire.sym} 4240 -460 0 0 {name=l40 lab=dp}
 N 4400 -460 4400 -760 {lab=dp}
 N 4400 -760 4960 -760 {lab=dp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4980 -760 0 0 {name=Mpmo W=28 L=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4980 -760 0 0 {name=Mpmo W=56 L=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {L=1.4 trades z to zc match
 against the n-path pole that
-lifts Q; W/L=20 keeps Vgs
+lifts Q; W/L=40 keeps Vgs
 above two Vdsat when hot} 5110 -774 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5000 -760 0 1 {name=l41 lab=vdd}
 N 5000 -790 5000 -900 {lab=vdd}
 N 5000 -730 5000 -650 {lab=spo}
 C {lab_wire.sym} 5000 -690 0 0 {name=l113 lab=spo}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4980 -620 0 0 {name=Mpco W=320 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4980 -620 0 0 {name=Mpco W=240 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {matches input cascode} 5110 -628 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5000 -620 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 4960 -620 0 0 {name=l43 lab=vcp}
@@ -311,8 +313,8 @@ N 4600 -310 4600 0 {lab=vss}
 N 4600 -370 4600 -480 {lab=dcp}
 N 4600 -480 4800 -480 {lab=dcp}
 N 4800 -480 5000 -480 {lab=dcp}
-C {sky130_fd_pr/res_high_po.sym} 4800 -340 0 0 {name=Rni W=0.35 L=1.5 model=res_high_po spiceprefix=X mult=1}
-T {2.5 kOhm lead sets the
+C {sky130_fd_pr/res_high_po.sym} 4800 -340 0 0 {name=Rni W=0.35 L=0.75 model=res_high_po spiceprefix=X mult=1}
+T {1.3 kOhm lead sets the
 p lag near the x route
 for the notch} 4815 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4780 -340 0 0 {name=l46 lab=vss}
@@ -320,16 +322,16 @@ N 4800 -480 4800 -370 {lab=dcp}
 N 4800 -310 4800 -200 {lab=gni}
 N 4800 -200 4960 -200 {lab=gni}
 C {lab_wire.sym} 4880 -200 0 0 {name=l114 lab=gni}
-C {sky130_fd_pr/nfet_01v8.sym} 4980 -340 0 0 {name=Mnci W=30 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4980 -340 0 0 {name=Mnci W=60 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {low Vdsat for zc
 at 0.45 V} 5110 -354 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5000 -340 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 4960 -340 0 0 {name=l48 lab=vcn}
 N 5000 -310 5000 -230 {lab=sni}
 C {lab_wire.sym} 5000 -270 0 0 {name=l115 lab=sni}
-C {sky130_fd_pr/nfet_01v8.sym} 4980 -200 0 0 {name=Mnmi W=60 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4980 -200 0 0 {name=Mnmi W=120 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {L=2 for 0.5% sigma,
-W=60 keeps Vdsat
+W=120 keeps Vdsat
 low when hot} 5110 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5000 -200 0 1 {name=l49 lab=vss}
 N 5000 -170 5000 0 {lab=vss}
@@ -372,20 +374,20 @@ N 6100 -270 6260 -270 {lab=n}
 N 6260 -270 6520 -270 {lab=n}
 N 6520 -270 6780 -270 {lab=n}
 N 6100 -270 6100 -170 {lab=n}
-C {sky130_fd_pr/nfet_01v8.sym} 6240 -200 0 0 {name=Msn1 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {one of three units,
+C {sky130_fd_pr/nfet_01v8.sym} 6240 -200 0 0 {name=Msn1 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two of six units,
 L=2 for ro} 6370 -214 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6260 -200 0 1 {name=l57 lab=vss}
 N 6260 -170 6260 0 {lab=vss}
 N 6260 -270 6260 -230 {lab=n}
-C {sky130_fd_pr/nfet_01v8.sym} 6500 -200 0 0 {name=Msn2 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {one of three units,
+C {sky130_fd_pr/nfet_01v8.sym} 6500 -200 0 0 {name=Msn2 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two of six units,
 L=2 for ro} 6630 -214 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6520 -200 0 1 {name=l58 lab=vss}
 N 6520 -170 6520 0 {lab=vss}
 N 6520 -270 6520 -230 {lab=n}
-C {sky130_fd_pr/nfet_01v8.sym} 6760 -200 0 0 {name=Msn3 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {one of three units,
+C {sky130_fd_pr/nfet_01v8.sym} 6760 -200 0 0 {name=Msn3 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two of six units,
 L=2 for ro} 6890 -214 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6780 -200 0 1 {name=l59 lab=vss}
 N 6780 -170 6780 0 {lab=vss}
@@ -410,7 +412,7 @@ C {lab_pin.sym} 6300 -620 0 0 {name=l63 lab=en}
 N 6340 -650 6340 -900 {lab=vdd}
 N 6340 -590 6340 -500 {lab=dn}
 N 6340 -500 6540 -500 {lab=dn}
-C {sky130_fd_pr/res_high_po.sym} 6540 -620 0 0 {name=Rqi W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 6540 -620 0 0 {name=Rqi W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
 T {same lead as
 the p mirror} 6555 -580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6520 -620 0 0 {name=l64 lab=vss}
@@ -419,18 +421,18 @@ N 6540 -760 6540 -650 {lab=gqi}
 C {lab_wire.sym} 6640 -760 0 0 {name=l116 lab=gqi}
 N 6540 -590 6540 -500 {lab=dn}
 N 6540 -500 6780 -500 {lab=dn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6760 -760 0 0 {name=Mqmi W=28 L=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6760 -760 0 0 {name=Mqmi W=56 L=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {L=1.4 trades z to zc match
 against the n-path pole that
-lifts Q; W/L=20 keeps Vgs
+lifts Q; W/L=40 keeps Vgs
 above two Vdsat when hot} 6890 -774 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6780 -760 0 1 {name=l65 lab=vdd}
 N 6780 -790 6780 -900 {lab=vdd}
 N 6780 -730 6780 -650 {lab=sqi}
 C {lab_wire.sym} 6780 -690 0 0 {name=l117 lab=sqi}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6760 -620 0 0 {name=Mqci W=320 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {wide for low Vdsat
-at ff, 1.62 V, 125 C} 6890 -634 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6760 -620 0 0 {name=Mqci W=240 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {just wide enough for
+ff, 1.62 V, 125 C} 6890 -634 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6780 -620 0 1 {name=l66 lab=vdd}
 C {lab_pin.sym} 6740 -620 0 0 {name=l67 lab=vcp}
 N 6780 -590 6780 -500 {lab=dn}
@@ -444,16 +446,16 @@ N 7460 -840 7460 -760 {lab=dn}
 N 7460 -840 7960 -840 {lab=dn}
 N 7960 -840 7960 -760 {lab=dn}
 T {z and zc outputs} 7440 -1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7480 -760 0 0 {name=Mqmz W=28 L=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7480 -760 0 0 {name=Mqmz W=56 L=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {L=1.4 trades z to zc match
 against the n-path pole that
-lifts Q; W/L=20 keeps Vgs
+lifts Q; W/L=40 keeps Vgs
 above two Vdsat when hot} 7610 -774 0 0 0.2 0.2 {}
 C {lab_pin.sym} 7500 -760 0 1 {name=l69 lab=vdd}
 N 7500 -790 7500 -900 {lab=vdd}
 N 7500 -730 7500 -650 {lab=sqz}
 C {lab_wire.sym} 7500 -690 0 0 {name=l118 lab=sqz}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7480 -620 0 0 {name=Mqcz W=320 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7480 -620 0 0 {name=Mqcz W=240 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {matches input cascode,
 Rout at z} 7610 -634 0 0 0.2 0.2 {}
 C {lab_pin.sym} 7500 -620 0 1 {name=l70 lab=vdd}
@@ -461,43 +463,43 @@ C {lab_pin.sym} 7460 -620 0 0 {name=l71 lab=vcp}
 N 7500 -590 7500 -480 {lab=z}
 N 7500 -480 7500 -370 {lab=z}
 N 7500 -480 7760 -480 {lab=z}
-C {sky130_fd_pr/nfet_01v8.sym} 7480 -340 0 0 {name=Mncz W=30 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7480 -340 0 0 {name=Mncz W=60 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {matches input cascode,
 Rout at z} 7610 -354 0 0 0.2 0.2 {}
 C {lab_pin.sym} 7500 -340 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 7460 -340 0 0 {name=l73 lab=vcn}
 N 7500 -310 7500 -230 {lab=snz}
 C {lab_wire.sym} 7500 -270 0 0 {name=l119 lab=snz}
-C {sky130_fd_pr/nfet_01v8.sym} 7480 -200 0 0 {name=Mnmz W=60 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7480 -200 0 0 {name=Mnmz W=120 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {matches input} 7610 -208 0 0 0.2 0.2 {}
 C {lab_pin.sym} 7500 -200 0 1 {name=l74 lab=vss}
 N 7500 -170 7500 0 {lab=vss}
 N 7460 -60 7460 -200 {lab=dcp}
 N 7460 -60 7960 -60 {lab=dcp}
 N 7960 -60 7960 -200 {lab=dcp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7980 -760 0 0 {name=Mqmc W=28 L=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7980 -760 0 0 {name=Mqmc W=56 L=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {L=1.4 trades z to zc match
 against the n-path pole that
-lifts Q; W/L=20 keeps Vgs
+lifts Q; W/L=40 keeps Vgs
 above two Vdsat when hot} 8110 -774 0 0 0.2 0.2 {}
 C {lab_pin.sym} 8000 -760 0 1 {name=l75 lab=vdd}
 N 8000 -790 8000 -900 {lab=vdd}
 N 8000 -730 8000 -650 {lab=sqc}
 C {lab_wire.sym} 8000 -690 0 0 {name=l120 lab=sqc}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7980 -620 0 0 {name=Mqcc W=320 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7980 -620 0 0 {name=Mqcc W=240 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {matches input cascode} 8110 -628 0 0 0.2 0.2 {}
 C {lab_pin.sym} 8000 -620 0 1 {name=l76 lab=vdd}
 C {lab_pin.sym} 7960 -620 0 0 {name=l77 lab=vcp}
 N 8000 -590 8000 -480 {lab=zc}
 N 8000 -480 8000 -370 {lab=zc}
 N 8000 -480 8260 -480 {lab=zc}
-C {sky130_fd_pr/nfet_01v8.sym} 7980 -340 0 0 {name=Mncc W=30 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7980 -340 0 0 {name=Mncc W=60 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {matches input cascode} 8110 -348 0 0 0.2 0.2 {}
 C {lab_pin.sym} 8000 -340 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 7960 -340 0 0 {name=l79 lab=vcn}
 N 8000 -310 8000 -230 {lab=snc}
 C {lab_wire.sym} 8000 -270 0 0 {name=l121 lab=snc}
-C {sky130_fd_pr/nfet_01v8.sym} 7980 -200 0 0 {name=Mnmc W=60 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7980 -200 0 0 {name=Mnmc W=120 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {matches input} 8110 -208 0 0 0.2 0.2 {}
 C {lab_pin.sym} 8000 -200 0 1 {name=l80 lab=vss}
 N 8000 -170 8000 0 {lab=vss}
