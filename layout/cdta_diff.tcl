@@ -13,7 +13,7 @@ size XMcnd         10    0.5   2
 size common_gate   16    0.5   2   ;# XMcgp, XMcgn
 size booster       4     0.5       ;# XMbp, XMbn
 size cascode       240   1     8   ;# XMpci, XMpco, XMqci, XMqcz, XMqcc, four two-finger units each
-size top           56    1.4   2   ;# XMpmi, XMpmo, XMqmi, XMqmz, XMqmc, two units each
+size top           80    2     2   ;# XMpmi, XMpmo, XMqmi, XMqmz, XMqmc, two units each
 size copy_cascode  60    0.5   4   ;# XMnci, XMncz, XMncc, two two-finger units each
 size copy          120   2     8   ;# XMnmi, XMnmz, XMnmc, four two-finger units each
 
@@ -24,6 +24,7 @@ size XRqi          0.35  1
 size XRni          0.35  0.75
 size XCcp          8     8
 size XCcn          5     5
+size XCcn2         28    36
 
 set cell cdta_diff
 set nfet sky130_fd_pr__nfet_01v8
@@ -157,23 +158,31 @@ set cascode_top $row(top)
 tracks
 puts "$cell: cascode row placed"
 
-# Place the p mirror tops as i o o i
+# Place the p mirror tops as i o o i, with a well tap in the middle
 set height [expr {max($w(top), $w(load), $w(XMcpd), $w(enable))}]
-row [expr {$row(top) + 1.9}] $height {dp gpi gqi dn pb vcp en} \
+row [expr {$row(top) + 1.9}] $height {dp gpi gqi dn pb vcp en vcn} \
     {vdd spi spo sqi sqz sqc pb vcp vss/1 gp enb dp vss/2 gn vcn dn}
 group $x0
 dummy $plvt top 1 vdd
-foreach side {i o o i} turn {0 1 0 1} {
+foreach side {i o - o i} turn {0 1 - 0 1} {
+    if {$side eq "-"} {
+        tap vdd
+        continue
+    }
     set gate [expr {$side eq "i" ? "gpi" : "dp"}]
     unit $plvt top 1 $gate [expr {$turn ? [list vdd sp$side] : [list sp$side vdd]}]
 }
 dummy $plvt top 1 vdd
 ring n vdd
 
-# Place the n mirror tops as z c i i c z
+# Place the n mirror tops as z c i i c z, with a well tap in the middle
 group [expr {$end + 1.8}]
 dummy $plvt top 1 vdd
-foreach side {z c i i c z} turn {0 1 0 1 0 1} {
+foreach side {z c i - i c z} turn {0 1 0 - 1 0 1} {
+    if {$side eq "-"} {
+        tap vdd
+        continue
+    }
     set gate [expr {$side eq "i" ? "gqi" : "dn"}]
     unit $plvt top 1 $gate [expr {$turn ? [list vdd sq$side] : [list sq$side vdd]}]
 }
@@ -200,10 +209,12 @@ set top_right $end
 rect nwell [expr {$x0 - 0.4}] [expr {$well_bottom - 0.95}] [expr {$cascode_right + 1.4}] [expr {$cascode_top + 0.95}]
 rect nwell [expr {$x0 - 0.4}] [expr {$cascode_top - 0.95}] [expr {$top_right + 1.4}] [expr {$row(top) + 0.95}]
 
-# Place the mirror lead resistors clear of the well
+# Place the mirror lead resistors and the vcn cap clear of the well
 set cursor [expr {$top_right + 3.0}]
 resistor XRpi gpi dp
 resistor XRqi gqi dn
+set cursor [expr {$cursor + 1.4}]
+capacitor XCcn2 vcn vss/1
 tracks
 puts "$cell: mirror top row placed"
 
