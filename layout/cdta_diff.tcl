@@ -13,7 +13,7 @@ size XMcnd         10    0.5   2
 size common_gate   16    0.5   2   ;# XMcgp, XMcgn
 size booster       4     0.5       ;# XMbp, XMbn
 size cascode       240   1     8   ;# XMpci, XMpco, XMqci, XMqcz, XMqcc, four two-finger units each
-size top           80    2     2   ;# XMpmi, XMpmo, XMqmi, XMqmz, XMqmc, two units each
+size top           64    1.6   2   ;# XMpmi, XMpmo, XMqmi, XMqmz, XMqmc, two units each
 size copy_cascode  60    0.5   4   ;# XMnci, XMncz, XMncc, two two-finger units each
 size copy          120   2     8   ;# XMnmi, XMnmz, XMnmc, four two-finger units each
 

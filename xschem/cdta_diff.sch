@@ -273,11 +273,11 @@ N 3800 -760 3800 -650 {lab=gpi}
 C {lab_wire.sym} 3900 -760 0 0 {name=l111 lab=gpi}
 N 3800 -590 3800 -500 {lab=dp}
 N 3800 -500 4040 -500 {lab=dp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4020 -760 0 0 {name=Mpmi W=80 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {L=2 holds z to zc match at
-60 uA against the n-path pole
-that lifts Q; W/L=40 keeps Vgs
-above two Vdsat when hot} 4150 -774 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4020 -760 0 0 {name=Mpmi W=64 L=1.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {L=1.6 for z to zc match; at
+L=2 the n-path pole lifted the
+bandpass peak past 1 dB at fast;
+W/L=40 keeps Vgs above two Vdsat} 4150 -774 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4040 -760 0 1 {name=l37 lab=vdd}
 N 4040 -790 4040 -900 {lab=vdd}
 N 4040 -730 4040 -650 {lab=spi}
@@ -294,11 +294,11 @@ N 4040 -460 4400 -460 {lab=dp}
 C {lab_wire.sym} 4240 -460 0 0 {name=l40 lab=dp}
 N 4400 -460 4400 -760 {lab=dp}
 N 4400 -760 4960 -760 {lab=dp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4980 -760 0 0 {name=Mpmo W=80 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {L=2 holds z to zc match at
-60 uA against the n-path pole
-that lifts Q; W/L=40 keeps Vgs
-above two Vdsat when hot} 5110 -774 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4980 -760 0 0 {name=Mpmo W=64 L=1.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {L=1.6 for z to zc match; at
+L=2 the n-path pole lifted the
+bandpass peak past 1 dB at fast;
+W/L=40 keeps Vgs above two Vdsat} 5110 -774 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5000 -760 0 1 {name=l41 lab=vdd}
 N 5000 -790 5000 -900 {lab=vdd}
 N 5000 -730 5000 -650 {lab=spo}
@@ -427,11 +427,11 @@ N 6540 -760 6540 -650 {lab=gqi}
 C {lab_wire.sym} 6640 -760 0 0 {name=l116 lab=gqi}
 N 6540 -590 6540 -500 {lab=dn}
 N 6540 -500 6780 -500 {lab=dn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6760 -760 0 0 {name=Mqmi W=80 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {L=2 holds z to zc match at
-60 uA against the n-path pole
-that lifts Q; W/L=40 keeps Vgs
-above two Vdsat when hot} 6890 -774 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6760 -760 0 0 {name=Mqmi W=64 L=1.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {L=1.6 for z to zc match; at
+L=2 the n-path pole lifted the
+bandpass peak past 1 dB at fast;
+W/L=40 keeps Vgs above two Vdsat} 6890 -774 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6780 -760 0 1 {name=l65 lab=vdd}
 N 6780 -790 6780 -900 {lab=vdd}
 N 6780 -730 6780 -650 {lab=sqi}
@@ -452,11 +452,11 @@ N 7460 -840 7460 -760 {lab=dn}
 N 7460 -840 7960 -840 {lab=dn}
 N 7960 -840 7960 -760 {lab=dn}
 T {z and zc outputs} 7440 -1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7480 -760 0 0 {name=Mqmz W=80 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {L=2 holds z to zc match at
-60 uA against the n-path pole
-that lifts Q; W/L=40 keeps Vgs
-above two Vdsat when hot} 7610 -774 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7480 -760 0 0 {name=Mqmz W=64 L=1.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {L=1.6 for z to zc match; at
+L=2 the n-path pole lifted the
+bandpass peak past 1 dB at fast;
+W/L=40 keeps Vgs above two Vdsat} 7610 -774 0 0 0.2 0.2 {}
 C {lab_pin.sym} 7500 -760 0 1 {name=l69 lab=vdd}
 N 7500 -790 7500 -900 {lab=vdd}
 N 7500 -730 7500 -650 {lab=sqz}
@@ -483,11 +483,11 @@ N 7500 -170 7500 0 {lab=vss}
 N 7460 -60 7460 -200 {lab=dcp}
 N 7460 -60 7960 -60 {lab=dcp}
 N 7960 -60 7960 -200 {lab=dcp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7980 -760 0 0 {name=Mqmc W=80 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {L=2 holds z to zc match at
-60 uA against the n-path pole
-that lifts Q; W/L=40 keeps Vgs
-above two Vdsat when hot} 8110 -774 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7980 -760 0 0 {name=Mqmc W=64 L=1.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {L=1.6 for z to zc match; at
+L=2 the n-path pole lifted the
+bandpass peak past 1 dB at fast;
+W/L=40 keeps Vgs above two Vdsat} 8110 -774 0 0 0.2 0.2 {}
 C {lab_pin.sym} 8000 -760 0 1 {name=l75 lab=vdd}
 N 8000 -790 8000 -900 {lab=vdd}
 N 8000 -730 8000 -650 {lab=sqc}
