@@ -72,9 +72,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 320 0 0 {name=Mpbn W=24 L=6 nf=1 mult=1 m
 T {unit sink} 470 346 0 0 0.2 0.2 {}
 N 440 320 440 350 {lab=vss}
 N 440 350 440 460 {lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 -200 0 0 {name=Mpcd W=1 L=1.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 -200 0 0 {name=Mpcd W=1.2 L=1.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {weak diode sets pfet
-cascode gates} 810 -174 0 0 0.2 0.2 {}
+cascode gates; W=1.2 gives
+Mp1c more Vds at fast, wider
+starves Mp1a at slow} 810 -174 0 0 0.2 0.2 {}
 N 780 -200 780 -230 {lab=vdd}
 N 780 -230 780 -300 {lab=vdd}
 N 780 -170 780 -140 {lab=pc}
