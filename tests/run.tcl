@@ -883,6 +883,14 @@ check "values table with a garbled line fails" {
 check "values table with another header fails" {
     refuses {*header*} { sheet::read_values "name,value\nbp_q,1\n" }
 }
+check "a sigma row is found at its corner" {
+    expr {[sheet::at_corner {{{tt, sigma of 30 samples} 1.45 uA schematic}} tt] ne ""
+          && [sheet::at_corner {{{tt, sigma of 30 samples} 1.45 uA schematic}} slow] eq ""}
+}
+check "a quoted where with a comma is one field" {
+    set values [sheet::read_values "row,where,value,unit,netlist\noffset_outp_sigma,\"tt, sigma of 30 samples\",1.45,uA,schematic\n"]
+    expr {[lindex [dict get $values offset_outp_sigma] 0] eq {{tt, sigma of 30 samples} 1.45 uA schematic}}
+}
 check "status from the verdict where signoff judged the row, else from the limits" {
     set rows [sheet::read_rows $sheet_rows]
     set verdicts {bp_q {fail 1}}
@@ -915,6 +923,22 @@ check "cell areas read from a drawn report, and a report without them fails" {
 check "goals read from a configuration" {
     set goals [sheet::read_blocks $sheet_rows goal]
     expr {[llength $goals] == 1 && [dict get [lindex $goals 0] figure] eq "ratio" && [sheet::limit [lindex $goals 0]] eq "at most 1.2"}
+}
+check "an array over several lines is read as a list, and one left open fails" {
+    set rows [sheet::read_blocks {[[spec]]
+name = "far"
+out_of_reach = [
+    "attempt 1, wider: 2.7 MHz",
+    "attempt 2, longer: 2.6 MHz",
+]
+figure = "ac.f0"
+
+[[spec]]
+name = "near"
+figure = "ac.q"} spec]
+    expr {[llength $rows] == 2 && [dict get [lindex $rows 0] out_of_reach] eq {{attempt 1, wider: 2.7 MHz} {attempt 2, longer: 2.6 MHz}}
+          && [dict get [lindex $rows 0] figure] eq "ac.f0" && [dict get [lindex $rows 1] name] eq "near"
+          && [refuses {*no closing bracket*} { sheet::read_blocks "\[\[spec\]\]\nname = \"far\"\nout_of_reach = \[\n    \"attempt 1\"," spec }]}
 }
 check "areas grouped by thousands" {
     expr {[sheet::grouped 72046.4] eq "72,046" && [sheet::grouped 999] eq "999" && [sheet::grouped 1234567] eq "1,234,567"}

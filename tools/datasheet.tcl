@@ -2,6 +2,7 @@
 # Datasheet and README tables from one signoff run
 
 package require json
+package require csv
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval sheet {
@@ -25,8 +26,22 @@ proc sheet::read_blocks {text table} {
     set blocks {}
     set block {}
     set inside 0
+    set array ""
     foreach line [split $text \n] {
         set line [string trim $line]
+
+        # gather an array written over several lines, up to its closing bracket
+        if {$array ne ""} {
+            if {$line eq "\]"} {
+                set array ""
+            } elseif {$line ne "" && ![string match #* $line]} {
+                set item [string trimright $line ,]
+                regexp {^"(.*)"$} $item -> item
+                dict lappend block $array $item
+            }
+            continue
+        }
+
         if {[string match {\[*} $line]} {
             if {$inside} { lappend blocks $block }
             set inside [expr {$line eq "\[\[$table\]\]"}]
@@ -35,9 +50,15 @@ proc sheet::read_blocks {text table} {
         }
         if {!$inside || $line eq "" || [string match #* $line]} continue
         if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} { fail "unreadable line '$line'" }
+        if {$value eq "\["} {
+            set array $key
+            dict set block $key {}
+            continue
+        }
         if {[regexp {^"(.*)"$} $value -> inner]} { set value $inner }
         dict set block $key $value
     }
+    if {$array ne ""} { fail "the array $array has no closing bracket" }
     if {$inside} { lappend blocks $block }
     return $blocks
 }
@@ -57,7 +78,7 @@ proc sheet::read_values {text} {
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { fail "values table has the header '[lindex $lines 0]'" }
     set values {}
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        set fields [csv::split $line]
         if {[llength $fields] != 5} { fail "values line '$line' has [llength $fields] fields" }
         lassign $fields name where value unit netlist
         if {![measure::finite $value]} { fail "values line '$line' has no number" }
@@ -71,7 +92,7 @@ proc sheet::read_values {text} {
 proc sheet::at_corner {entries corner} {
     set found {}
     foreach entry $entries {
-        if {[lindex [split [lindex $entry 0]] 0] eq $corner} { lappend found [lindex $entry 1] }
+        if {[lindex [split [lindex $entry 0] " ,"] 0] eq $corner} { lappend found [lindex $entry 1] }
     }
     if {![llength $found]} { return "" }
     set low [tcl::mathfunc::min {*}$found]
