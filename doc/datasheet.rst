@@ -222,13 +222,14 @@ The table marks these rows open. Each stands in signoff/pending with what
 was tried.
 
 - f0 is untrimmed and follows the kit's R·C. In the run named above (extracted
-  core) it spans 1.454 MHz (slow, 125 °C) to 2.652 MHz (fast, -40 °C), 0.74 to
+  core) it spans 1.455 MHz (slow, 125 °C) to 2.656 MHz (fast, -40 °C), 0.74 to
   1.35 of its typical value. An on-chip trim is planned for a later version.
-- The DC offset of OUTP and OUTN exceeds ±3 µA in some of the 30 mismatch
-  samples.
-- Supply ripple reaches OUTP at up to 23.9 µA/V (slow), peaking near 20 MHz.
-  Keep the analog supply clean in that band.
-- All-pass THD at a 15 µA peak input exceeds 1% at the slow and fast corners.
-  Bandpass THD at 10 µA peak is within its row.
+- The DC offset of OUTP exceeds ±3 µA in one of the 30 mismatch samples
+  (+3.42 µA, σ 1.45 µA). OUTN holds ±3 µA (σ 1.03 µA).
+- Supply ripple reaches OUTP and OUTN at up to 17.3 µA/V (slow) and 10.1 µA/V
+  (tt), peaking near 20 MHz. Keep the analog supply clean in that band.
+- The pfet mirror tops of the CDTA input stage sit 9 to 20 mV past
+  saturation at ff, 1.62 V, 125 °C, under the 50 mV of the design's
+  headroom budget. Every function still holds at that crossing.
 - The whole IP is not drawn yet. The area table gives the drawn core and an
   estimate for the rest.

@@ -499,6 +499,252 @@ capacitors, supply to OUTP read 27.4 µA/V at tt, against 20.8 µA/V with the
 capacitors alone in the copied run. That change was not taken either.
 
 
+The output mirror's own supply paths and offset
+-----------------------------------------------
+
+out_mirror's MOS lag capacitor on onm (an nfet_01v8_lvt, W = 20 µm,
+L = 6 µm) had its gate on vdd and its channel on the source of the OUTN
+cascode, and it alone took supply to OUTN to 114 µA/V at 20 MHz at tt. It
+is now a MIM capacitor to vss. The output mirror's currents were then
+halved, so that no branch stands more than the 15 µA peaks need, and every
+pfet cascode was drawn at 0.8 µm per µA as two fingers on one shared drain,
+which leaves the least junction on zc, gpo, outp and outn. The halved
+currents alone raised bandpass THD at fast to 1.14%; the narrower cascodes
+brought it back to 0.46%, 0.49% and 0.80% at tt, slow and fast.
+
+The offset of out_mirror sits in its zc and gpo mirrors and in the outp
+cancel sinks. The kit's Vt mismatch slopes (vth0_slope) are 5.9 against
+13.9 mV·µm for regular-Vt and lvt pfets, and 3.4 against 5.5 mV·µm for the
+nfets, so the zc mirror, the pb sources and the outp sinks were drawn as
+regular-Vt devices. The gpo mirror
+stays lvt, because at slow a regular-Vt gpo mirror put gpo at 0.33 V and
+raised all-pass THD to 2.72%. With both steps, out_mirror's own share of
+supply ripple at 20 MHz (``make supply-split``, tt) fell from 15.1 and
+115 µA/V at OUTP and OUTN to 3.9 and 3.1 µA/V, and the offset run at tt on
+the sign-off draw met ±3 µA at both pins (σ 1.32 and 1.28 µA) with
+cdta_diff, in_mux and bias_cgm as on commit 8ef7b61. A second draw (seed 7)
+left three samples outside, so the offset rows are not held with margin.
+
+Attempts that widened the zc and gpo mirrors for gate area (zc nfets at
+W = 8 µm, L = 2 µm with the gpo pfets at W = 16 to 24 µm, or narrower
+zc mirrors with the outp sinks at W = 12 µm, L = 3 µm) brought σ to about
+1.0 to 1.1 µA at both pins, but each slowed the zc or gpo pole so that func
+failed highpass at 10·f0 at fast, 1.62 V (-1.7 to -2.4 dB, and OUTN against
+OUTP at 195°). The mirrors' gate area is therefore capped by the highpass
+case, and the rest of the offset must come from cdta_diff and in_mux.
+
+in_mux at the all-pass peak
+---------------------------
+
+At slow in all-pass, the 15 µA peak drove in_mux's input common-gate device
+Mcgin to a Vds of 17 mV, deep in triode, because the degeneration resistors
+of the gp mirror spent its headroom. With those resistors halved (L = 14 to
+7 µm) the p copy read 0.72% THD and OUTP 1.42% at slow. Its distortion at
+f0/10 is only 0.17%, so it comes from mirror poles that move with the
+current at 75% modulation rather than from the static curve.
+
+in_mux now runs at 15 µA a unit from bias_cgm (ib_mux), with the gp mirror
+at W = 15 µm, L = 1.2 µm, its bias sinks at W = 24 µm, L = 6 µm, and the
+booster Mbst twice as wide, which lowers iin by about 30 mV and keeps Mcgin
+in saturation at slow. In a bench of in_mux alone at the whole filter's DC
+levels, the p copy's THD at slow, tt and fast went from 0.72%, 1.05% and
+2.81% to 0.28%, 0.40% and 1.35%, and its own offset spread did not grow.
+The whole filter did not follow at slow: with the cleaner copy, all-pass THD
+there rose from 1.40% to 1.70% (the p copy's distortion had partly cancelled
+that of cdta_diff's class-A branch), while fast fell from 1.87% to 1.29%.
+The remaining H2 at fast comes from the gp mirror's low-voltage cascode, in
+triode at ff, 125 °C where the lvt pfet's Vth is under the cascode's Vdsat.
+The larger mux current raised idd at tt from 0.82 to 0.91 mA and took stab_in
+from 62° to 52° at tt (49° at fast). Attempts not taken: a shorter gn2 mirror
+(L = 0.8 µm) for little gain against notch mismatch; 12.5 µA a unit (p copy
+1.64% at fast); degeneration at L = 14 µm with 15 µA (3.55% at slow, Mcgin
+in triode); half-width cascodes with a lower pc (1.79% at slow in the whole
+filter).
+
+On the merged filter (commit ece8b0d) all-pass THD read 0.50%, 0.77% and
+1.03% at tt, slow and fast. At fast the gp mirror's cascode Mp1c sits at a
+Vds of 0.12 V against a Vdsat of 0.29 V, because Mp1a's Vsg there (0.476 V)
+is less than the two saturation voltages of the diode side need. Widening
+the cascode bias diode Mpcd from 1 to 1.2 µm gives Mp1c more room and reads
+0.37%, 0.83% and 0.92% (tran_ap on commit f9ffd6b), so it was taken. A wider
+Mpcd trades slow for fast further (1.3 µm: 0.87% and 0.93%; 1.7 µm: 1.71%
+and 0.74%, in scratch decks that rank variants but read a few hundredths off
+the bench), because every bias change moves the diode side's room at fast
+and at slow alike. A cascode bias that follows Vdsat over the corners would
+be the next step.
+
+bias_cgm's gate-line capacitors
+-------------------------------
+
+The bias share of supply ripple comes from bias_cgm's output gate lines,
+which are held to vdd by MOS capacitors so that the mirrors' gate-source
+voltage stays quiet. Rippling bias_cgm's own feed at tt with every line
+capacitor at 0.5, 1.3, 2.5 and 5 pF gave 6.3, 3.7, 2.2 and 1.8 µA/V at OUTP
+at 20 MHz, and pgf alone at 5 pF gave 1.75 µA/V, so only pgf matters for
+the supply. The IREF copy line prf matters for reject_iref instead: at 0.5 pF
+it read 0.157 A/A at tt, at 2.5 pF 0.116. pgf is therefore held by 5.1 pF
+(W = 96 µm, L = 8 µm), prf by 2.5 pF and pcbf and pcrf by 0.54 pF. These are
+MOS capacitors at about 6.6 fF/µm², so they add about 1,000 µm² of gate area
+against the earlier lines and take none of the MIM budget, which C1 and C2
+fill. Four 5 pF capacitors would have taken 3,070 µm² of gate, or half the
+MIM budget as MIM.
+
+Devices outside their model's range
+-----------------------------------
+
+Sign-off runs with BSIM4's parameter checks off, so a device sized outside
+its model bin runs silently. ``make model-checks`` runs the whole filter,
+every leaf in its sign-off view, once at tt, slow, fast and the fast 1.62 V
+crossing with the checks on, and fails on any device whose model refuses
+it. Its first run, on commit 8ef7b61, found two fatal devices at slow: the
+start-up trickle devices XMncs of in_mux and out_mirror (pfet_01v8, W =
+0.42 µm, L = 20 µm), whose bin gives a negative Pclm there. Both are now
+shorter (L = 10 µm in in_mux, two devices of L = 7 µm in series in
+out_mirror), and on commit 375b825 the run reads no device outside its
+model's range at any corner.
+
+Warnings remain: none at tt, 20 devices at slow and 146 at fast and at the
+crossing. Every one is a parameter of the kit's own bins (Eta0 or Pdibl2
+negative in the nshort and nlowvt bins, A2 above 1 and Pdibl1 negative in
+pshort_model.32), which the standard cells of the decoder and the
+testbench's buffers draw as well. BSIM4 clamps or accepts these values and
+runs on, so no device was resized for them.
+
+Supply ripple per block
+-----------------------
+
+``make supply-split CORNER=...`` feeds each block instance from its own
+supply source and ripples one feed at a time, first the whole supply and
+then each block alone, in bandpass and in lowpass. The table gives the
+largest bandpass response from 10 kHz to 20 MHz at OUTP and OUTN in µA/V,
+on commit 8ef7b61 (before) and on commit ece8b0d (after), with the CDTA
+core extracted and the other blocks as schematics. The shares are phasors
+that partly cancel, so they do not add to the whole-filter figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply fed to
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - Whole filter
+     - 19.1 / 114
+     - 9.9 / 9.4
+     - 23.9 / 110
+     - 17.3 / 16.5
+     - 16.9 / 114
+     - 9.0 / 8.8
+   * - out_mirror
+     - 15.1 / 115
+     - 3.9 / 3.2
+     - 16.6 / 114
+     - 4.4 / 5.1
+     - 14.1 / 115
+     - 3.9 / 3.3
+   * - cdta_diff
+     - 7.1 / 7.5
+     - 7.6 / 7.9
+     - 10.8 / 11.4
+     - 12.5 / 13.2
+     - 5.5 / 5.9
+     - 7.2 / 7.4
+   * - bias_cgm
+     - 6.3 / 7.0
+     - 1.7 / 1.7
+     - 8.6 / 9.1
+     - 2.3 / 2.2
+     - 5.1 / 5.8
+     - 2.0 / 1.9
+   * - in_mux
+     - 1.1 / 1.1
+     - 0.9 / 0.9
+     - 1.5 / 1.5
+     - 1.6 / 1.6
+     - 1.4 / 1.4
+     - 1.1 / 1.1
+   * - risquad_ctrl
+     - 0.6 / 1.0
+     - 0.7 / 0.8
+     - 0.5 / 1.1
+     - 0.7 / 0.8
+     - 0.7 / 0.9
+     - 0.8 / 0.9
+   * - cdta_gm
+     - 0.5 / 0.5
+     - 0.5 / 0.5
+     - 0.4 / 0.4
+     - 0.4 / 0.4
+     - 0.7 / 0.7
+     - 0.7 / 0.7
+
+out_mirror's share fell most, from the MIM capacitor that replaced the MOS
+capacitor on onm and from cascodes drawn at 0.8 µm per µA on one shared
+drain. bias_cgm's share fell with the larger capacitor on its pgf gate line.
+cdta_diff is now the largest share and rose at slow (10.8 to 12.5 µA/V at
+OUTP), because its branch current doubled for all-pass linearity while its
+pfet cascodes only went from 320 to 240 µm. In a copy of the bench that
+rippled one group of cdta_diff's supply terminals at a time (tt, 20 MHz,
+OUTP, before the mirror tops were lengthened), the mirror-top sources and
+wells gave 14 µA/V, the cascode wells 23 µA/V at the opposite phase, the
+pb-fed booster loads 24 µA/V and the vcp branch 4 µA/V, which cancel to
+about 5 µA/V. A 2 pF MIM from vcn to vss took its 20 MHz share at tt from
+4.5 to 4.0 µA/V. reject_supply stays unmet (see ``signoff/pending``).
+
+cdta_diff's class-A branches at the all-pass peak
+-------------------------------------------------
+
+At slow one ib_diff unit is 6.75 µA, and with three sink units the n branch
+of cdta_diff carried the 15.2 µA all-pass peak on about 20 µA, a modulation
+of 76%. Each input branch now has six sink units, its nfet copy mirror twice
+as wide and its pfet cascodes at 240/1 µm, so the branch stands 42.5 µA at
+slow and the peak is 35% of it. A fit of zc's current to the p and n
+terminal currents and their derivatives, in a copy of the tran_ap deck with
+ammeters on those nodes, leaves cdta_diff's own H2 at 0.04% at tt, 0.13% at
+slow and 0.07% at fast. The rest of the output distortion enters through p
+and n from in_mux and the cdta_gm loop.
+
+The doubled current doubled the z to zc offset of the mirror tops, so they
+went from 56/1.4 µm to 80/2 µm. On the merged filter that lag lifted the
+bandpass peak at fast to 1.013 dB and the all-pass to 1.023 dB, and func
+failed two cases there; the 2 pF vcn capacitor was not the cause (removed,
+the same figures). At 64/1.6 µm the peak at fast is 0.82 dB and func holds
+at every corner and at the fast 1.62 V crossing.
+
+The price is headroom. An operating-point deck of the whole filter on the
+schematics (lowpass, commit ece8b0d) puts the mirror tops 26 to 29 mV past
+saturation at slow and 9 to 20 mV at ff, 1.62 V, 125 °C, and the input
+cascodes 42 mV at that crossing, against the 50 mV of the architecture's
+headroom budget. On the diode side of each mirror, the top and its cascode
+share what the top's Vsg leaves over both Vdsat, about 0.574 - 0.358 -
+0.165 V = 51 mV at that crossing; the cascode gate vcp only moves it between
+them. Wider tops lower Vsg faster than Vdsat (8 mV left at W = 128 µm), and
+regular-Vt tops pull dp down until the input common gate Mcgp leaves
+saturation at slow. Only the cascode's Vdsat is free: at 240/0.5 µm with
+Mcpd at W = 3.6 µm every top and cascode sits 22 mV or more past saturation
+at the crossing and 54 mV or more at slow, func holds, but supply to OUTP at
+tt rose from 10.1 to 11.6 µA/V and all-pass THD at slow from 0.77% to 0.99%.
+At 240/0.75 µm supply read 10.7 µA/V with the tops still at 9 mV. None of
+these was taken. The branch current rises 2.5 times from slow to fast (38 to
+95 µA); about 78 µA at fast would give the missing margin, which needs sink
+units fed from a bias in bias_cgm that rises less at fast. func at the
+1.62 V crossing is the row that shows the present margin holds. Earlier
+attempts not taken: cascodes at 240/0.5 µm with Mcpd at W = 3.2 µm (all-pass
+THD 1.09% at fast); tops at 112/2.8 µm (offset share σ 0.58 µA, but Q at tt
+1.13).
+
+In the sign-off run of commit f9ffd6b, with the blocks above and in_mux's
+wider cascode bias diode, all-pass THD reads 0.37%, 0.83% and 0.92% at tt,
+slow and fast and bandpass THD 0.27%, 0.22% and 0.55%. The linearity cost
+supply current (idd at tt from 0.82 to 0.96 mA against the 1.1 mA limit)
+and noise: the integrated output noise at tt rose from 131.8 to 156.4 nA, so
+the dynamic range under a 15 µA peak fell from 38.1 to 36.6 dB, further from
+the plan's 40 dB. OUTN now holds the offset row (σ 1.03 µA); OUTP has one
+sample of 30 at +3.42 µA (σ 1.45 µA).
+
 Real-number model
 -----------------
 

@@ -117,9 +117,8 @@ faults found in the plan while the first cut was built.
        constant-gm current falls to 0.65 of typical.
      - tran_ap at every corner, held by the project's row
        ap_thd_full_input (THD of OUTP at most 1% in all-pass at f0 with
-       15 µA peak). It reads 1.57% at tt and 2.35% at fast, a soft
-       distortion rather than a cut-off, and stands in
-       ``signoff/pending``.
+       15 µA peak). It reads 0.37%, 0.83% and 0.92% at tt, slow and fast in
+       the run of commit f9ffd6b (extracted core).
 
 Review of the first cut
 -----------------------
@@ -168,8 +167,8 @@ decks at tt, slow and fast.
      - Budget of 3 µA at 3σ (1.5 µA design), cancelling pairs sized and
        drawn as matched pairs.
      - The project's rows offset_outp and offset_outn, every one of 30
-       fixed-seed samples at tt within ±3 µA.
-       Both are unmet and stand in ``signoff/pending``.
+       fixed-seed samples at tt within ±3 µA. offset_outp is unmet and
+       stands in ``signoff/pending``.
    * - 14
      - The start-up figure voided the run of a dead core, so a removed
        start-up was no catch.
@@ -198,3 +197,93 @@ decks at tt, slow and fast.
        (func at 1.62 V, which at fast is the crossing). Both read 9 at every
        corner in the run of commit 7b61463.
 
+Review of the finished specification
+------------------------------------
+
+The landed IP was read as schematics, layout scripts, benches and figures,
+and the cases below were simulated on its sign-off decks and on decks that
+split the supply and the bias per block, at tt and slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 17
+     - OUTN followed the supply at 114 µA/V at 20 MHz at tt, through a MOS
+       capacitor in out_mirror with its gate on vdd and its channel on the
+       source of the OUTN cascode, and no row read OUTN.
+     - high
+     - out_mirror's capacitor on onm is a MIM to vss, and no MOS capacitor
+       with a terminal on vdd hangs on a signal or cascode node.
+     - The project's rows reject_supply and reject_iref, each judged on the
+       worse of OUTP and OUTN, 10 kHz to 20 MHz, bandpass and lowpass, at
+       every corner.
+       In the run of commit f9ffd6b (extracted core) supply reads 10.1,
+       17.3 and 9.4 µA/V at tt, slow and fast on the worse pin, down from
+       114 at OUTN, and stands in ``signoff/pending``; IREF reads at most
+       0.17 A/A.
+   * - 18
+     - Supply to OUTP (19.1, 23.9 and 17.0 µA/V at tt, slow and fast) is the
+       small residual of larger paths that cancel: wells of wide pfet
+       cascodes, drain junctions on zc, gpo, outp and outn, and gate-drain
+       capacitance from gate lines that follow vdd.
+     - high
+     - out_mirror's currents halved and its cascodes drawn at 0.8 µm per µA
+       on one shared drain; cdta_diff's cascodes from 320 to 240 µm at twice
+       the branch current, with a MIM on vcn; the pgf gate line of bias_cgm
+       held by 5.1 pF. cdta_diff is now the largest share.
+     - reject_supply, and ``make supply-split``, which ripples one block's
+       own supply feed at a time; each block's share before and after is in
+       the design notes.
+       reject_supply is unmet and stands in ``signoff/pending``.
+   * - 19
+     - All-pass THD at slow reached 2.15%, from class-A modulation of 76% in
+       the n branch of cdta_diff and H3 of 1.39% in in_mux's p copy.
+     - high
+     - Six sink units on each input branch of cdta_diff (35% modulation at
+       slow); in_mux at 15 µA a unit with larger matched pairs, a stronger
+       booster and a wider cascode bias diode.
+     - The project's row ap_thd_full_input (at most 1%) at every corner,
+       with bp_thd, idd_typ, the offset rows and noise_integral for what it
+       costs.
+       It reads 0.37%, 0.83% and 0.92% at tt, slow and fast in the run of
+       commit f9ffd6b, with idd_typ at 0.96 mA.
+   * - 20
+     - The loop row of the drawn CDTA was taken at typical bias at every
+       corner, from ideal 10 µA sources.
+     - medium
+     - cdta_stab feeds the extracted CDTA from bias_cgm's schematic netlist
+       at the corner, with out_mirror's input diode setting zc.
+     - cdta_stab.pm_min_deg in the CDTA's own configuration at tt, slow and
+       fast.
+       In the run of commit f9ffd6b it reads at least 83.4° at every
+       corner.
+   * - 21
+     - Output offset reached ±5 µA in the 30 samples and on other seeds,
+       where every sample within ±3 µA needs σ of about 1.0 µA.
+     - high
+     - out_mirror's standing currents halved, its zc mirror, pb sources and
+       outp sinks regular-Vt; cdta_diff's mirror tops at 64/1.6 µm; in_mux's
+       gp mirror and sinks larger.
+     - The project's rows offset_outp and offset_outn over 30 samples, and
+       the stretch rows offset_outp_sigma and offset_outn_sigma, which print
+       σ for the datasheet.
+       In the run of commit f9ffd6b OUTN holds (σ 1.03 µA) and OUTP has one
+       sample of 30 at +3.42 µA (σ 1.45 µA), which stands in
+       ``signoff/pending``.
+   * - 22
+     - A pfet_01v8 at W = 0.42 µm, L = 20 µm failed BSIM4's parameter check
+       at slow, unseen because sign-off runs with model checks off, and the
+       model's block figures were taken at 2 MHz at every corner.
+     - medium
+     - The start-up trickle devices shortened into their bins (L = 10 µm in
+       in_mux, two of L = 7 µm in series in out_mirror); the model's block
+       figures taken at the corner's own f0.
+     - ``make model-checks``, whose result is recorded in the design notes,
+       and model_f0, with the model's block figures taken at the corner's
+       own f0.
