@@ -8,7 +8,7 @@ T {output current mirrors} 0 -700 0 0 0.5 0.5 {}
 T {Every cascode runs at 0.8 um per uA, all that its headroom needs,
 so that little junction and overlap capacitance sits on zc, gpo and the outputs.
 The zc mirror, the sources on pb and the outp sinks are regular-Vt devices, whose Vt mismatch
-is 3.4 (nfet) and 5.9 mV um (pfet) against 5.5 and 10.9 mV um for lvt. The gpo mirror stays lvt
+is 3.4 (nfet) and 5.9 mV um (pfet) against 5.5 and 13.9 mV um for lvt (vth0_slope). The gpo mirror stays lvt
 because regular pfets put gpo at 0.33 V at slow, where its nfet cascode leaves saturation.} 0 -650 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -400 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} 0 300 0 1 {name=p_vss lab=vss}
