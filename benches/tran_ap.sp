@@ -6,13 +6,13 @@ risquad all-pass distortion at full input
 set wr_singlescale
 set wr_vecnames
 
-* find f0 of this run, where the all-pass phase passes -180 deg
+* find where the all-pass phase passes -180 deg, just below f0
 ac dec 200 100k 40meg
 let phase_p = cph(i(vout_p))
 meas ac f_stimulus when phase_p=-3.14159265 cross=1
 print f_stimulus > stimulus.txt
 
-* 15 uA peak at f0, where the n terminal carries twice the copy current
+* 15 uA peak there
 alter @iin[sin] = [ 0 15u $&f_stimulus ]
 tran 1n 26u 20u
 linearize i(vout_p)

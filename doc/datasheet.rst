@@ -49,7 +49,7 @@ Pins
        outputs.
    * - outp
      - current out
-     - vdd/2 ± 0.3 V
+     - vdd/2 ± 0.3 V, at most vdd/2 when vdd is under 1.8 V
      - +H(s)·Iin into the ADC input.
    * - outn
      - current out
@@ -218,18 +218,25 @@ against a 100 MHz virtual clock with 30% of the period on each side.
 Limitations
 -----------
 
-The table marks these rows open. Each stands in signoff/pending with what
-was tried.
+The first three items are rows that the table marks open, and each stands in
+signoff/pending with what was tried. The others are limits that no row of
+the table shows.
 
 - f0 is untrimmed and follows the kit's R·C. In the run named above (extracted
   core) it spans 1.455 MHz (slow, 125 °C) to 2.656 MHz (fast, -40 °C), 0.74 to
   1.35 of its typical value. An on-chip trim is planned for a later version.
 - The DC offset of OUTP exceeds ±3 µA in one of the 30 mismatch samples
-  (+3.42 µA, σ 1.45 µA). OUTN holds ±3 µA (σ 1.03 µA).
+  (+3.42 µA, σ 1.45 µA). OUTN stays within ±3 µA in those 30 samples
+  (σ 1.03 µA), but other mismatch samples exceed ±3 µA on OUTN as well.
 - Supply ripple reaches OUTP and OUTN at up to 17.3 µA/V (slow) and 10.1 µA/V
   (tt), peaking near 20 MHz. Keep the analog supply clean in that band.
 - The pfet mirror tops of the CDTA input stage sit 9 to 20 mV past
   saturation at ff, 1.62 V, 125 °C, under the 50 mV of the design's
   headroom budget. Every function still holds at that crossing.
+- With OUTP held at vdd/2 + 0.3 V at 1.62 V and 125 °C, bandpass THD at f0
+  exceeds 1 %, because the pfet cascode of the output mirror leaves
+  saturation on the signal peaks.
+- With a 15 µA peak input, all-pass THD exceeds 1 % at the bandpass f0 at
+  fast.
 - The whole IP is not drawn yet. The area table gives the drawn core and an
   estimate for the rest.

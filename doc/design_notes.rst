@@ -282,9 +282,9 @@ figure of 17.3 µA and a pair tail of about 38 µA at slow (six tail units of
 the transconductor's 6.4 µA bias diode current, from the startup bench at
 slow). The pair is therefore never steered fully to one side. The record
 still shows 1.69% THD at the transconductor's output and 2.40% at OUTP, more
-than the 1.11% that tran_ap gives at f0 at slow, so the distortion row of
-the all-pass case is not covered by its f0 test alone. No row judges this
-record.
+than the 1.11% that tran_ap gives where the all-pass phase passes -180° at
+slow, so the distortion row of the all-pass case is not covered by that test
+alone. No row judges this record.
 
 Whole-filter start-up on a 1 ms ramp
 ------------------------------------

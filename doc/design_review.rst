@@ -90,7 +90,7 @@ faults found in the plan while the first cut was built.
      - low
      - Every class-A current is sized on the peaks at slow.
      - ``make allpass-peak``, recorded in the design notes. tran_ap drives
-       all-pass at f0 with 15 µA at every corner.
+       all-pass where its phase passes -180° with 15 µA at every corner.
    * - 10
      - A whole-circuit 1 ms start-up ramp at 1 ns steps takes about 30 min a
        corner.
@@ -116,9 +116,9 @@ faults found in the plan while the first cut was built.
      - The n branch of cdta_diff is biased for 15 µA at slow, where the
        constant-gm current falls to 0.65 of typical.
      - tran_ap at every corner, held by the project's row
-       ap_thd_full_input (THD of OUTP at most 1% in all-pass at f0 with
-       15 µA peak). It reads 0.37%, 0.83% and 0.92% at tt, slow and fast in
-       the run of commit f9ffd6b (extracted core).
+       ap_thd_full_input (THD of OUTP at most 1% in all-pass where its phase
+       passes -180°, with 15 µA peak). It reads 0.37%, 0.83% and 0.92% at
+       tt, slow and fast in the run of commit f9ffd6b (extracted core).
 
 Review of the first cut
 -----------------------
@@ -287,3 +287,10 @@ split the supply and the bias per block, at tt and slow.
      - ``make model-checks``, whose result is recorded in the design notes,
        and model_f0, with the model's block figures taken at the corner's
        own f0.
+   * - 23
+     - The datasheet allowed OUTP at vdd/2 + 0.3 V at 1.62 V, 125 °C, where
+       bandpass THD exceeds 1%, called the all-pass tone f0 and said OUTN
+       holds ±3 µA.
+     - low
+     - Datasheet narrowed, no circuit change.
+     - No bench runs them.

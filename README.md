@@ -80,7 +80,7 @@ The figures below come from the signoff run of commit f9ffd6b on 25 December 202
 | Decoder worst slack, slow corner, 5% derate | at least 0 | ns | 0.9618 | — | — | met |
 | Decoder worst slack, fast corner, 5% derate | at least 0 | ns | 0.3224 | — | — | met |
 | Supply current after a slow supply ramp and after an EN edge, over that of a copy started by force (worst), so every self-biased block is shown started | 0.98 to 1.02 |  | 1 | 0.9999 | 1 | met |
-| All-pass THD at f0 with a 15 uA peak input, where the n terminal carries twice the copy current | at most 1.0 | % | 0.3711 | 0.8334 | 0.9193 | met |
+| All-pass THD with a 15 uA peak input where the all-pass phase passes -180 deg, below f0 | at most 1.0 | % | 0.3711 | 0.8334 | 0.9193 | met |
 | IREF to OUTP and OUTN, 10 kHz to 20 MHz, bandpass and lowpass (worst pin) | at most 0.5 | A/A | 0.1153 | 0.07323 | 0.166 | met |
 | Supply to OUTP and OUTN, 10 kHz to 20 MHz, bandpass and lowpass (worst pin) | at most 5 | µA/V | 10.12 | 17.33 | 9.407 | open |
 | OUTP DC in lowpass with no input, every one of 30 mismatch samples | -3 to 3 | µA | -2.282 to 3.425 | — | — | open |
