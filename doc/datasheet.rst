@@ -218,9 +218,8 @@ against a 100 MHz virtual clock with 30% of the period on each side.
 Limitations
 -----------
 
-The first three items are rows that the table marks open, and each stands in
-signoff/pending with what was tried. The others are limits that no row of
-the table shows.
+Items that the table marks open stand in signoff/pending with what was
+tried. The others are limits that no row of the table shows.
 
 - f0 is untrimmed and follows the kit's R·C. In the run named above (extracted
   core) it spans 1.455 MHz (slow, 125 °C) to 2.656 MHz (fast, -40 °C), 0.74 to
@@ -234,9 +233,9 @@ the table shows.
   saturation at ff, 1.62 V, 125 °C, under the 50 mV of the design's
   headroom budget. Every function still holds at that crossing.
 - With OUTP held at vdd/2 + 0.3 V at 1.62 V and 125 °C, bandpass THD at f0
-  exceeds 1 %, because the pfet cascode of the output mirror leaves
+  exceeds 1%, because the pfet cascode of the output mirror leaves
   saturation on the signal peaks.
-- With a 15 µA peak input, all-pass THD exceeds 1 % at the bandpass f0 at
+- With a 15 µA peak input, all-pass THD exceeds 1% at the bandpass f0 at
   fast.
 - The whole IP is not drawn yet. The area table gives the drawn core and an
   estimate for the rest.

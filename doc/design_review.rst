@@ -288,9 +288,9 @@ split the supply and the bias per block, at tt and slow.
        and model_f0, with the model's block figures taken at the corner's
        own f0.
    * - 23
-     - The datasheet allowed OUTP at vdd/2 + 0.3 V at 1.62 V, 125 °C, where
-       bandpass THD exceeds 1%, called the all-pass tone f0 and said OUTN
+     - The datasheet allowed OUTP at vdd/2 + 0.3 V at 1.62 V, 125 °C
+       (bandpass THD >1%), named the all-pass tone f0 and claimed OUTN
        holds ±3 µA.
      - low
      - Datasheet narrowed, no circuit change.
-     - No bench runs them.
+     - No bench; found on other decks.
